@@ -5,12 +5,12 @@ silgam S21 at 60 GHz at codes 0, 16 and 31
 set num_threads=1
 sp lin 1 60e9 60e9
 let gain = db(s_2_1)
-echo "gain0_db = $&gain[0]"
+echo "gain0_db = $&gain"
 alterparam b4 = 1
 reset
 sp lin 1 60e9 60e9
 let gain = db(s_2_1)
-echo "gain16_db = $&gain[0]"
+echo "gain16_db = $&gain"
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
@@ -18,6 +18,6 @@ alterparam b3 = 1
 reset
 sp lin 1 60e9 60e9
 let gain = db(s_2_1)
-echo "gain31_db = $&gain[0]"
+echo "gain31_db = $&gain"
 .endc
 .end

@@ -19,6 +19,9 @@ RESET_END = 4e-9
 ZERO_CYCLES = 12
 FIRST_EDGE = 2e-9
 TOP_FILES = ["top/rf_chain.sp", "top/silgam.sp"]
+
+# reltol 1e-3 read the 60 GHz output 0.24 dB low against 1e-4; 2e-4 is within 0.04 dB at 40 % fewer steps
+TRANSIENT_OPTIONS = ".options reltol=2e-4"
 CHIP = ("xchip rf_in rf_out ref_in iref clk code4 code3 code2 code1 code0 zero high vdd vss silgam")
 
 
@@ -50,7 +53,7 @@ def schedule():
 def chip_lines(header, netlist):
     lines = [f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / name}" for name in TOP_FILES]
-    lines.append(CHIP)
+    lines += [CHIP, TRANSIENT_OPTIONS]
     return lines
 
 
@@ -66,9 +69,13 @@ def common_sources(vdd):
     ]
 
 
+def logic_image():
+    return ROOT / "build" / "rtl" / "silgam_trim"
+
+
 def tran_deck(env, times):
     vdd = float(env["SIGNOFF_VDD"])
-    vvp = ROOT / "build" / "rtl" / "silgam_trim"
+    vvp = logic_image()
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run 'make rtl' first")
     tone = f"sin(0 {TONE_AMPLITUDE} {TONE_HZ} {times['tone_on']})"
@@ -116,7 +123,7 @@ def tran_control(env, times, pins):
     for _, nodes in pins:
         saves.update((nodes["c"], nodes["e"]))
     lines = [".control", "set num_threads=1", "save i(vsupply) " + " ".join(sorted(saves))]
-    lines.append(f"tran 1p {times['stop']} 0 1p")
+    lines.append(f"tran 10p {times['stop']}")
     lines += [
         f"let in_phase = v(rf_out) * cos(2 * pi * {TONE_HZ} * time)",
         f"let quadrature = v(rf_out) * sin(2 * pi * {TONE_HZ} * time)",
@@ -164,29 +171,25 @@ def code_sources(vdd, levels):
     return lines
 
 
-def settle_deck(env):
-    """Tone on throughout, code stepped from 16 to 8 with the real code drive."""
+def settle_deck(env, step_at, first, second, window_end):
+    """Tone on from the operating point at code `first`, stepped to `second` through the code drive."""
     vdd = float(env["SIGNOFF_VDD"])
-    step = 20e-9
-    levels = {bit: "0" for bit in range(5)}
-    levels[4] = f"pwl(0 {vdd} {step} {vdd} {step + 40e-12} 0)"
-    levels[3] = f"pwl(0 0 {step} 0 {step + 40e-12} {vdd})"
+    levels = {}
+    for bit in range(5):
+        before = vdd if first >> bit & 1 else 0
+        after = vdd if second >> bit & 1 else 0
+        levels[bit] = f"pwl(0 {before} {step_at} {before} {step_at + 40e-12} {after})"
     tone = f"sin(0 {TONE_AMPLITUDE} {TONE_HZ} 0)"
-    lines = ["silgam settling after a code step"] + chip_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    lines = [f"silgam code step {first} to {second}"] + chip_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     lines += common_sources(vdd) + code_sources(vdd, levels)
     lines += [f"vtone_in tone_in 0 {tone}", f"vtone_ref tone_ref 0 {tone}",
               "vclock clk 0 0", f"vzero zero_source 0 {vdd}", "rzero zero_source zero 1k"]
-    decision = step + 1.5 * PERIOD
-    late = step + 6.5 * PERIOD
-    lines += [".control", "set num_threads=1", "save rf_out", f"tran 1p {late} 0 1p"]
-    for label, at in (("early", decision), ("late", late)):
-        lines += [
-            f"let in_phase = v(rf_out) * cos(2 * pi * {TONE_HZ} * time)",
-            f"let quadrature = v(rf_out) * sin(2 * pi * {TONE_HZ} * time)",
-            f"meas tran {label}_i integ in_phase from={at - 1e-9} to={at}",
-            f"meas tran {label}_q integ quadrature from={at - 1e-9} to={at}",
-        ]
-    lines += [".endc", ".end"]
+    lines += [".control", "set num_threads=1", "save rf_out", f"tran 10p {window_end}",
+              f"let in_phase = v(rf_out) * cos(2 * pi * {TONE_HZ} * time)",
+              f"let quadrature = v(rf_out) * sin(2 * pi * {TONE_HZ} * time)",
+              f"meas tran tone_i integ in_phase from={window_end - 1e-9} to={window_end}",
+              f"meas tran tone_q integ quadrature from={window_end - 1e-9} to={window_end}",
+              ".endc", ".end"]
     return lines
 
 
@@ -251,8 +254,11 @@ def main():
     vce = need(values, [f"vce_max{index}" for index in range(len(pins))], "trim")
     worst = max(range(len(pins)), key=lambda index: vce[index])
 
-    settle = run(settle_deck(env), "settle", directory)
-    settle_db = abs(db20(amplitude(settle, "early", 1e-9) / amplitude(settle, "late", 1e-9)))
+    # the decision falls 1.5 periods after the step; the reference run starts settled at code 8
+    step_at = 3e-9
+    early = run(settle_deck(env, step_at, 16, 8, step_at + 1.5 * PERIOD), "settle_step", directory)
+    late = run(settle_deck(env, step_at, 8, 8, step_at + 1.5 * PERIOD), "settle_reference", directory)
+    settle_db = abs(db20(amplitude(early, "tone", 1e-9) / amplitude(late, "tone", 1e-9)))
 
     sp = run(sp_deck(env, code), "sparameters", directory)
     s21_db, s11_max_db = need(sp, ["s21_at_60", "s11_max"], "sparameters")

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the requirements
+and the plan and who worked concrete cases through it by hand. Nothing was simulated in
+either review. Each case that held is listed below with its severity, the fix (or the reason
+for none), the test or run that covers it and what that run gives now. Figures are from the
+schematic and name the sign-off bench that made them; the whole-run figures are in the
+results table of the README.
+
+Severity is *blocking* where a binding row would be missed and *degrading* where margin is
+lost.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 18 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure now
+   * - R1
+     - Stage 2 alone moves its gain by under 2 dB over its current range, against 6 dB of DAC
+       range.
+     - blocking
+     - Both stages follow the DAC. Stage 1 runs at low current density, where its gain is
+       steep in current, and carries most of the range. I0/Iu of each output is chosen from
+       the swept gain-against-current law.
+     - ``sweep`` (dac_range, dac_step, dac_monotonic), ``ends``
+     - RESULT_R1
+   * - R2
+     - The kit draws every npn13G2 area with a 10 % sigma, so a plain detector pair is about
+       2 dB apart at one sigma.
+     - blocking
+     - Each detector's current is set by an emitter rppd (bypassed at 60 GHz), so it barely
+       depends on the area, and the pair's DC difference and the preamplifier's offset are
+       stored on series capacitors while ``zero`` is high.
+     - ``offset`` (own row, 0.2 dB at 3 sigma), ``trim`` (s21_trimmed with 5 samples)
+     - RESULT_R2
+   * - R3
+     - rsil's temperature coefficient and spread move a 50 ohm reference termination from
+       -1.44 dB (bcs, -20 C) to +1.20 dB (wcs, 85 C).
+     - blocking at the crossings
+     - Replaced by the second review's fix (case 3): the tap is purely capacitive and the
+       reference port has only a high-value DC return.
+     - ``trim`` own rows function_cold_fast and function_hot_slow
+     - RESULT_R3
+   * - R4
+     - A series rppd and cmim from base to ground costs about 1.9 dB at 60 GHz and does
+       little at 1 GHz.
+     - degrading
+     - Damping that falls with frequency, and no shunt from base to ground.
+     - ``stages`` (stage1_stability, stage2_stability), ``sweep`` (stability_k, stability_mu)
+     - RESULT_R4
+   * - R5
+     - Near k = 1 the collector of stage 2 sees a conjugate load far from 50 ohm, and peak
+       V_CE reaches 1.66 V.
+     - blocking
+     - Stage 2 is designed from its load line, its collector sits below vdd through the feed
+       resistor, code 16 is held to 17.0 dB at fast, -20 C, and V_CE is measured at the
+       device pins of every HBT over the whole search.
+     - ``trim`` (vce_peak, own row vce_peak_cold_fast), ``ends`` (own row
+       code16_gain_cold_fast)
+     - RESULT_R5
+   * - R6
+     - At 3 mA of stage 2 bias the large-signal gain at -20 dBm in differs from the .sp S21
+       by 1 to 1.5 dB.
+     - blocking
+     - Stage 2's current at the lowest code that a search can reach is at least 2.5 times
+       its peak signal current.
+     - ``trim`` (gain_db against s21_db at each corner)
+     - RESULT_R6
+   * - R7
+     - The trim budget summed to 1.71 to 1.79 dB against a 1.5 dB window.
+     - degrading
+     - Re-summed to 1.25 dB with the zeroed pair, a 0.2 dB offset row and a settling line.
+     - ``offset``, ``trim`` (settle_db, s21_trimmed)
+     - RESULT_R7
+   * - R8
+     - The comparator fired 4 ns after the code change, before bias and detectors settled.
+     - degrading
+     - The comparator evaluates while ``clk`` is low in the second cycle of a bit, 6 ns after
+       the change, and the logic takes the held decision at the next rising edge.
+     - ``trim`` (settle_db on the step 16 to 8)
+     - RESULT_R8
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 18 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure now
+   * - 1
+     - With ``zero`` held until ``start``, a tone applied during the zero is cancelled by it,
+       and the search returns to the code held before ``start``.
+     - blocking
+     - ``zero`` ends on its own, 12 clock cycles after reset, with the tone still off. The
+       tester applies the tone after that and then raises ``start``. The auto-zero holds on
+       capacitors at MOS gates, and the longest wait it supports is stated in the datasheet.
+     - ``trim`` (sequence as in the datasheet), ``offset`` (own row hold_drift over 2 us)
+     - RESULT_C1
+   * - 2
+     - Mirror mismatch of 14 % shifts the end-code gains by about 3 dB at 3 sigma, so the
+       search can end at code 0 or code 31 outside the window.
+     - blocking
+     - RF and mirror devices are built from several separate instances, and the end-code
+       limits are own rows at 3 sigma of a mismatch run.
+     - ``ends`` (own rows code0_gain and code31_gain, 10 samples, 3 sigma)
+     - RESULT_C2
+   * - 3
+     - A tap with an rsil segment that tracks the termination depends on the absolute cmim
+       value, and leaves 0.7 dB at wcs and 85 C with the cmim 10 % high.
+     - blocking at the crossings
+     - The tap is two cmim and nothing else, and the reference port is no longer a 50 ohm
+       termination: it has only a high-value rppd DC return, so the port voltage is set by
+       the tester's 50 ohm and the detector's input capacitance and barely moves with the
+       resistor spread.
+     - ``trim`` own crossing rows; the passives-against-transistors run of
+       ``make crossings``
+     - RESULT_C3
+   * - 4
+     - No stability row runs at fast transistors and -20 C, the highest-gain condition.
+     - blocking
+     - Own rows for k_min, mu_min, mu1_min and mu2_min at fast_hot with the temperature set
+       to -20 C.
+     - ``sweep`` and ``stages`` own rows
+     - RESULT_C4
+   * - 5
+     - A collector-to-base zero leaves 14 % of the area error at slow_cold, about 0.6 dB.
+     - blocking
+     - No collector-to-base zero is used. The detector currents are set by degeneration and
+       the outputs are auto-zeroed (see R2).
+     - ``offset`` at slow_cold
+     - RESULT_C5

@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix. Figures are from schematic runs.
+
+Gain stages
+-----------
+
+Feed resistor sized on a linear model
+   The first joint search of both embeddings let the collector feed resistors reach 111 and
+   51 ohm, because the extracted core was held at a fixed V_CE. In ngspice the drop at 17 mA
+   pushed stage 2 towards saturation, and S21 peaked at 11.4 dB and then fell with current.
+   The feed resistors were bounded so that the drop stays near 0.2 V.
+
+Stages far below their cores' Gmax
+   With 16 and 24 Nx of RF device per stage, the base and collector resistances were a few
+   ohm, the same order as the series loss of a Q = 12 inductor, so each embedded stage
+   reached 8 to 9 dB of maximum available gain against 19 to 22 dB of core Gmax, the chain
+   reached only 14.1 dB (tt) and 11.8 dB (slow_cold) at the top of its bias range, and S11
+   was -3 dB at the fast corners. The stages were redesigned with smaller devices at a higher
+   impedance level (second cut).
+
+Bias DAC
+--------
+
+Slow bias line
+   Unit gates driven straight from the 50 uA reference diode gave the gate line a time
+   constant of about 250 ns, and the Miller charge of the output swing made the outputs drift
+   by 0.9 % over the whole code ramp. The units were shortened to l = 1 um and the gate line
+   is driven by a 400 uA diode, copied from the reference through an NMOS mirror.
+
+Gain error from the bias copy
+   With l = 1 um devices in the reference copy and the NMOS mirror, the 0.3 to 0.4 V drain
+   voltage difference raised the output gain by 16 %. Those devices are now l = 4 um, which
+   leaves +2.6 % at tt.
+
+Tail spikes at a steering change
+   Both steering switches were briefly off while the complementary gate signals crossed, so
+   the tail nodes rose towards vdd and kicked the gate line. The switch drivers now pull down
+   hard and pull up weakly, so each pair makes before it breaks.
+
+Starved dump diode
+   At code 31 the dump diode carried no current and sat at 0.37 V, so the dumped tails swung
+   0.45 V at the next change. Two always-on units keep 32 uA in each dump diode.
+
+Transient too slow with one device per unit
+   With every 16 uA unit a separate PSP instance, the DAC had 254 MOS devices, and the
+   closed-loop trim transient took 9 ms a time step. Each bit is now one fingered device
+   whose width is the sum of its units (the kit's mismatch model scales with the device
+   area, so matching is kept), and the switch drivers are two inverters a bit. The DAC has
+   61 devices and the step cost fell to 5.3 ms.
+
+Detectors and comparator
+------------------------
+
+Zero loop that settled into a limit cycle
+   The first sense path zeroed the pair with a transistor amplifier that drove each
+   detector's base until the collectors met a shared reference. From power-up the HBT
+   saturated during the first slew, and the loop was still in a limit cycle 60 ns later.
+   The zero was replaced by degeneration, which sets the detector currents, and an auto-zero
+   of the outputs on series capacitors.
+
+Comparator that did not regenerate at slow_cold
+   The PMOS-input StrongARM's input drains rose only to about 0.51 V with a 0.5 to 0.6 V
+   input common mode at ss, 1.08 V and -20 C, below the latch PMOS threshold, so it gave the
+   same answer at +20 mV. With the auto-zero the comparator's common mode is set low inside
+   the detector pair.
+
+Chain integration
+-----------------
+
+Floating tap node
+   The purely capacitive tap left the detector input without a DC path, and every operating
+   point failed after gmin and source stepping (singular matrix at the tap). A 20 um rppd
+   return from the tap to vss was added; it loads the tap by under 1 % at 60 GHz.
+
+60 GHz tone read low at the default tolerance
+   With reltol = 1e-3 the closed-loop transient read the output tone 0.24 dB low against
+   reltol = 1e-4, whatever the largest time step. The trim benches run at reltol = 2e-4,
+   which is within 0.04 dB and takes 40 % fewer steps than 1e-4.
