@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl trim unit test crossings clean
+.PHONY: all rtl trim unit test plots clean
 
 all: rtl
 
@@ -20,8 +20,8 @@ unit:
 test: rtl unit
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-crossings: rtl
-	$(PYTHON) benches/crossings.py
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -3,24 +3,26 @@ silgam bias start-up from a supply and reference ramp
 .include top/silgam.sp
 xchip rf_in rf_out ref_in iref clk code4 code3 code2 code1 code0 zero high vdd vss silgam
 
-vsupply vdd 0 pwl(0 0 100n {vdd})
+.param settled=1
+vsupply vdd 0 pwl(0 {vdd*settled} 100n {vdd})
 vground vss 0 0
-iref iref 0 pwl(0 0 100n 50u)
+iref iref 0 pwl(0 {50u*settled} 100n 50u)
 rref_source iref 0 1meg
 rs_in rf_in 0 50
 rload rf_out 0 50
 rs_ref ref_in 0 50
 vclock clk 0 0
-vzero zero_source 0 pwl(0 0 100n {vdd})
+vzero zero_source 0 pwl(0 {vdd*settled} 100n {vdd})
 rzero zero_source zero 1k
-vcode4 code_source4 0 pwl(0 0 100n {vdd})
+vcode4 code_source4 0 pwl(0 {vdd*settled} 100n {vdd})
 rcode4 code_source4 code4 1k
 rcode3 code3 0 1k
 rcode2 code2 0 1k
 rcode1 code1 0 1k
 rcode0 code0 0 1k
 
-* stage currents read as the drops across their collector feed resistors
+* stage currents read as the drops across their collector feed resistors, first at the
+* operating point with every source settled, then 1 us after the ramp from zero
 .control
 set num_threads=1
 save v(vdd) v(xchip.xrf.xstage1.feed) v(xchip.xrf.xstage2.feed)
@@ -29,9 +31,13 @@ let drop1_op = v(vdd) - v(xchip.xrf.xstage1.feed)
 let drop2_op = v(vdd) - v(xchip.xrf.xstage2.feed)
 set drop1_op_value = $&drop1_op
 set drop2_op_value = $&drop2_op
+alterparam settled=0
+reset
 tran 0.2n 1u
-meas tran drop1_end find v(vdd)-v(xchip.xrf.xstage1.feed) at=1u
-meas tran drop2_end find v(vdd)-v(xchip.xrf.xstage2.feed) at=1u
+let drop1 = v(vdd) - v(xchip.xrf.xstage1.feed)
+let drop2 = v(vdd) - v(xchip.xrf.xstage2.feed)
+meas tran drop1_end find drop1 at=1u
+meas tran drop2_end find drop2 at=1u
 let error1 = 100 * abs(drop1_end / $drop1_op_value - 1)
 let error2 = 100 * abs(drop2_end / $drop2_op_value - 1)
 let worst = (error1 + error2 + abs(error1 - error2)) / 2

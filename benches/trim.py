@@ -43,11 +43,11 @@ def schedule():
     first_edge_after_reset = FIRST_EDGE + PERIOD * (int((RESET_END - FIRST_EDGE) / PERIOD) + 1)
     zero_end = first_edge_after_reset + PERIOD * (edges_to_zero_end - 1)
     tone_on = zero_end + 1e-9
-    start = tone_on + 3e-9
-    start_edge = FIRST_EDGE + PERIOD * (int((start - FIRST_EDGE) / PERIOD) + 1)
+    start_edge = zero_end + PERIOD
+    start = start_edge - PERIOD / 2
     done = start_edge + 10 * PERIOD
     return {"zero_end": zero_end, "tone_on": tone_on, "start": start, "done": done,
-            "window": (done + 2e-9, done + 6e-9), "stop": done + 6e-9}
+            "window": (done + 1e-9, done + 3e-9), "stop": done + 3e-9}
 
 
 def chip_lines(header, netlist):
@@ -81,6 +81,9 @@ def tran_deck(env, times):
     tone = f"sin(0 {TONE_AMPLITUDE} {TONE_HZ} {times['tone_on']})"
     half = PERIOD / 2 - 40e-12
     lines = ["silgam closed-loop trim"] + chip_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+
+    # the run starts from the operating point, where the logic has not yet raised zero, so
+    # the auto-zero nodes start wherever the solver leaves them and the zero must recover them
     lines += common_sources(vdd)
     lines += [
         f"vtone_in tone_in 0 {tone}",
@@ -92,7 +95,8 @@ def tran_deck(env, times):
         "",
         "* logic through bridges with explicit edges",
         "abridge_in [clock_source reset_n start high] [d_clk d_reset_n d_start d_high] to_digital",
-        f".model to_digital adc_bridge(in_low={vdd * 0.4} in_high={vdd * 0.6} rise_delay=10p fall_delay=10p)",
+        # one threshold: a band between in_low and in_high gives x, and 0 to x to 1 is two clock edges
+        f".model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
         "alogic [d_clk d_reset_n d_start d_high] [d_code4 d_code3 d_code2 d_code1 d_code0 d_zero d_done] trim",
         f".model trim d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=20e-12",
         "abridge_out [d_code4 d_code3 d_code2 d_code1 d_code0 d_zero d_done] "
@@ -248,16 +252,17 @@ def main():
     t_start, t_done, current = need(values, ["t_start", "t_done", "supply_current"], "trim")
     bits = need(values, [f"final_code{bit}" for bit in range(5)], "trim")
     code = sum(1 << bit for bit, level in enumerate(bits) if level > vdd / 2)
-    edges_start = int((t_start - FIRST_EDGE) // PERIOD) + 1
-    edges_done = int((t_done - FIRST_EDGE) // PERIOD) + 1
-    cycles = edges_done - edges_start + 1
+    # rising edges after start rises, up to and including the one that raises done
+    edges_before_start = int((t_start - FIRST_EDGE) // PERIOD) + 1
+    edges_before_done = int((t_done - FIRST_EDGE) // PERIOD) + 1
+    cycles = edges_before_done - edges_before_start
     vce = need(values, [f"vce_max{index}" for index in range(len(pins))], "trim")
     worst = max(range(len(pins)), key=lambda index: vce[index])
 
-    # the decision falls 1.5 periods after the step; the reference run starts settled at code 8
-    step_at = 3e-9
+    # the decision falls 1.5 periods after the step; the reference starts settled at code 8
+    step_at = 1e-9
     early = run(settle_deck(env, step_at, 16, 8, step_at + 1.5 * PERIOD), "settle_step", directory)
-    late = run(settle_deck(env, step_at, 8, 8, step_at + 1.5 * PERIOD), "settle_reference", directory)
+    late = run(settle_deck(env, step_at, 8, 8, 2e-9), "settle_reference", directory)
     settle_db = abs(db20(amplitude(early, "tone", 1e-9) / amplitude(late, "tone", 1e-9)))
 
     sp = run(sp_deck(env, code), "sparameters", directory)

@@ -10,7 +10,7 @@ UNIT_L = 1.0
 SWITCH_W_PER_UNIT = 4.0
 
 # output: fixed units (I0) and units per LSB (Iu)
-OUTPUTS = {1: {"offset": 16, "lsb": 1.0}, 2: {"offset": 48, "lsb": 1.0}}
+OUTPUTS = {1: {"offset": 11, "lsb": 0.45}, 2: {"offset": 44, "lsb": 1.0}}
 KEEP_ALIVE_UNITS = 2
 BIAS_UNITS = 25
 SINK_RATIO = 8
@@ -29,9 +29,14 @@ def mos(kind, name, drain, gate, source, bulk, width, length, fingers, note=""):
     return line + (f" ; {note}" if note else "")
 
 
-def source(name, drain, units, note=""):
-    fingers = max(1, round(UNIT_FINGERS * units))
-    return mos("pmos", name, drain, "bias", "vdd", "vdd", UNIT_FINGER_W * fingers, UNIT_L, fingers, note)
+def source(name, drain, units, note="", lsb_units=None):
+    """A current source of `units` x 16 uA; bits of one output share the finger of their LSB."""
+    if lsb_units is None:
+        fingers = max(1, round(UNIT_FINGERS * units))
+    else:
+        fingers = max(1, round(UNIT_FINGERS * lsb_units)) * round(units / lsb_units)
+    width = round(UNIT_FINGER_W * UNIT_FINGERS * units / fingers, 3) * fingers
+    return mos("pmos", name, drain, "bias", "vdd", "vdd", width, UNIT_L, fingers, note)
 
 
 def switch(name, drain, gate, tail, units):
@@ -73,7 +78,7 @@ def cell():
         for bit in range(5):
             units = lsb * 2 ** bit
             lines += [
-                source(f"bit{output}_{bit}", f"tail{output}_{bit}", units),
+                source(f"bit{output}_{bit}", f"tail{output}_{bit}", units, lsb_units=lsb),
                 switch(f"on{output}_{bit}", f"out{output}", f"on{bit}", f"tail{output}_{bit}", units),
                 switch(f"off{output}_{bit}", f"sink{output}", f"dump{bit}", f"tail{output}_{bit}", units),
             ]

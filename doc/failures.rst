@@ -66,6 +66,22 @@ Comparator that did not regenerate at slow_cold
    same answer at +20 mV. With the auto-zero the comparator's common mode is set low inside
    the detector pair.
 
+Auto-zero common mode pumped away from its reference
+   In the closed-loop run the comparator inputs sat at 0.75 to 0.94 V instead of the quarter
+   of vdd that the PMOS input pair needs, and the first two decisions of every search came
+   out late. The operating point leaves the auto-zero nodes floating at arbitrary voltages
+   while the logic has not yet raised ``zero``, and when it does, their charge is dumped into
+   the common-mode divider, whose 45 kohm Thevenin resistance needed about 150 ns to recover
+   against a 48 ns zero. The divider is now 15 kohm over 5 kohm, which recovers them within
+   the zero.
+
+Bias that needs about 100 ns to start
+   A closed-loop run that ramped the supply from zero in 2 ns found the stage currents still
+   rising at 70 ns: the DAC's long-channel reference mirror charges its gates from 50 uA.
+   The start-up bench shows the currents within 2 % after 1 us, so the trim procedure asks
+   for the supply and reference current at least 1 us before reset is released, and the
+   closed-loop bench starts from the operating point.
+
 Chain integration
 -----------------
 
@@ -78,3 +94,23 @@ Floating tap node
    With reltol = 1e-3 the closed-loop transient read the output tone 0.24 dB low against
    reltol = 1e-4, whatever the largest time step. The trim benches run at reltol = 2e-4,
    which is within 0.04 dB and takes 40 % fewer steps than 1e-4.
+
+Two clock edges a period in the logic
+   The adc_bridge in front of the logic had separate low and high thresholds, so each clock
+   ramp went from 0 through x to 1, which Verilog takes as two rising edges. The zero count
+   ran twice as fast and the search took one cycle a bit. The bridge now has one threshold
+   at vdd/2.
+
+Gain law that cannot meet range and step together
+   With the second-cut stages, S21 at 60 GHz moves 4.8 dB over the 32 codes at slow_cold and
+   6.9 dB at fast_hot for the same DAC, because the gain is steeper in current when hot and
+   fast. A linear DAC whose largest step at fast_hot stays under 0.5 dB therefore leaves the
+   range under 6 dB at slow_cold and tt, and one that gives 6 dB at slow_cold has steps of
+   about 0.6 dB at fast_hot. Four laws were tried on the swept gain-against-current table;
+   the one chosen (out1 176 uA + 7.2 uA a code, out2 704 uA + 16 uA a code) keeps the steps
+   and the end codes inside their limits and leaves dac_range short (attempt 1 of the row).
+
+Closed-loop trim run over its time budget
+   One closed-loop trim run at the typical corner takes about 6.5 minutes on one core
+   against a 3 minute budget. About half of that is the DAC's PSP devices, which are
+   evaluated at every one of the 40 or so time steps that each 60 GHz period needs.

@@ -1,0 +1,25 @@
+.subckt stage2_core b c bias vss
+
+* rf array
+xq1 c b vss vss npn13G2 Nx=1  ; six separate nx=1 devices carry the output swing
+xq2 c b vss vss npn13G2 Nx=1
+xq3 c b vss vss npn13G2 Nx=1
+xq4 c b vss vss npn13G2 Nx=1
+xq5 c b vss vss npn13G2 Nx=1
+xq6 c b vss vss npn13G2 Nx=1
+
+* mirror
+xm1 bias mirror tail vss npn13G2 Nx=1  ; two instances set a ratio of three
+xm2 bias mirror tail vss npn13G2 Nx=1
+xre tail vss vss rsil w=2u l=11.03u  ; steepens the mirror law so the gain steps stay even
+xrm bias mirror vss rppd w=1u l=8.14u  ; cancels the drop of the rf base current in xrb
+xrb bias b vss rppd w=2u l=1.28u  ; isolates the base from the mirror at 60 ghz
+
+* feedback
+xcf c b cap_cmim w=1.10u l=1.10u  ; sets k near one at the top of the range
+
+* estimated wire loads, removed when drawn
+cwire_b b vss 2f
+cwire_c c vss 3f
+cwire_bias bias vss 2f
+.ends stage2_core
