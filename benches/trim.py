@@ -22,6 +22,9 @@ TOP_FILES = ["top/rf_chain.sp", "top/silgam.sp"]
 
 # reltol 1e-3 read the 60 GHz output 0.24 dB low against 1e-4; 2e-4 is within 0.04 dB at 40 % fewer steps
 TRANSIENT_OPTIONS = ".options reltol=2e-4"
+
+# the operating point at slow, 1.32 v and -20 c fails with the default limits
+OP_OPTIONS = ".options itl1=2000 itl6=200 gmin=1e-14"
 CHIP = ("xchip rf_in rf_out ref_in iref clk code4 code3 code2 code1 code0 zero high vdd vss silgam")
 
 
@@ -53,7 +56,7 @@ def schedule():
 def chip_lines(header, netlist):
     lines = [f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / name}" for name in TOP_FILES]
-    lines += [CHIP, TRANSIENT_OPTIONS]
+    lines += [CHIP, TRANSIENT_OPTIONS, OP_OPTIONS]
     return lines
 
 
@@ -211,7 +214,7 @@ def fixture_lines():
 def sp_deck(env, code):
     lines = ["silgam S-parameters at the trimmed code",
              f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-             *fixture_lines(),
+             *fixture_lines(), OP_OPTIONS,
              ".control", "set num_threads=1"]
     lines += [f"alterparam b{bit} = {code >> bit & 1}" for bit in range(5)]
     lines += [

@@ -12,8 +12,8 @@ SWITCH_W_PER_UNIT = 4.0
 # output: fixed units (I0) and units per LSB (Iu)
 OUTPUTS = {1: {"offset": 11, "lsb": 0.45}, 2: {"offset": 44, "lsb": 1.0}}
 KEEP_ALIVE_UNITS = 2
-BIAS_UNITS = 25
-SINK_RATIO = 8
+BIAS_UNITS = 100
+SINK_RATIO = 32
 
 
 def junctions(width, fingers):
@@ -55,7 +55,7 @@ def cell():
         mos("pmos", "copy", "mirror", "iref", "vdd", "vdd", 20, 4, 2),
         mos("nmos", "sense", "mirror", "mirror", "vss", "vss", 10, 4, 2),
         mos("nmos", "sink", "bias", "mirror", "vss", "vss", 10 * SINK_RATIO, 4, 2 * SINK_RATIO,
-            "eight times the reference so the bias line recovers within a few ns"),
+            "32 times the reference, so the gate line settles in about 3 ns after a code step kicks it"),
         source("bias", "bias", BIAS_UNITS, "diode at the unit density"),
         "",
         "* switch drivers, strong pull-down and weak pull-up so each pair makes before it breaks",

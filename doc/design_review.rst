@@ -46,8 +46,9 @@ First review
      - rsil's temperature coefficient and spread move a 50 ohm reference termination from
        -1.44 dB (bcs, -20 C) to +1.20 dB (wcs, 85 C).
      - blocking at the crossings
-     - Replaced by the second review's fix (case 3): the tap is purely capacitive and the
-       reference port has only a high-value DC return.
+     - Replaced by the second review's fix (case 3). The tap is two cmim, and the reference
+       port is a cmim divider of the same kind with high-value rppd DC returns and no 50 ohm
+       termination.
      - ``trim`` own rows function_cold_fast and function_hot_slow
      - RESULT_R3
    * - R4
@@ -123,12 +124,12 @@ Second review
      - A tap with an rsil segment that tracks the termination depends on the absolute cmim
        value, and leaves 0.7 dB at wcs and 85 C with the cmim 10 % high.
      - blocking at the crossings
-     - The tap is two cmim and nothing else, and the reference port is no longer a 50 ohm
-       termination: it has only a high-value rppd DC return, so the port voltage is set by
-       the tester's 50 ohm and the detector's input capacitance and barely moves with the
-       resistor spread.
-     - ``trim`` own crossing rows; the passives-against-transistors run of
-       ``make crossings``
+     - The tap is two cmim, and the reference port is a cmim divider with high-value rppd
+       DC returns instead of a 50 ohm termination. Both ratios are cmim ratios, the port
+       voltage is set by the tester's 50 ohm against the divider's capacitance, and rsil no
+       longer enters.
+     - ``trim`` own crossing rows. The run with res and cap at opposite corners is not made
+       yet and stands in the pending list.
      - RESULT_C3
    * - 4
      - No stability row runs at fast transistors and -20 C, the highest-gain condition.

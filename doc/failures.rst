@@ -110,6 +110,20 @@ Gain law that cannot meet range and step together
    the one chosen (out1 176 uA + 7.2 uA a code, out2 704 uA + 16 uA a code) keeps the steps
    and the end codes inside their limits and leaves dac_range short (attempt 1 of the row).
 
+Gain still moving at the decision
+   The trim bench left 0.19 dB of gain error at the decision that follows the code step 16
+   to 8 (tt), against 0.1 dB. Stepping the chain and reading the tone every nanosecond for
+   32 ns showed two tails. The DAC's gate line, kicked through the unit sources'
+   gate-drain capacitance when the steering changes, recovered with about 8 ns, because a
+   400 uA diode in weak inversion drove about 90 pF of unit gates. The diode now takes
+   1.6 mA (32 times the reference) at the same density, which brings that tail under
+   0.03 dB at the decision. The second tail is the self-heating of the RF devices. Their
+   thermal nodes sit 8 to 15 K above the die and settle over 15 to 20 ns after a step,
+   while the mirror devices, at about a seventh of the power, stay within 1 to 5 K. Each
+   stage's current ratio therefore follows the RF devices' temperature, and the gain at
+   the decision still carries part of the previous code's heating (attempt 1 of the
+   settle row; the figure is in the pending list).
+
 Closed-loop trim run over its time budget
    One closed-loop trim run at the typical corner takes about 6.5 minutes on one core
    against a 3 minute budget. About half of that is the DAC's PSP devices, which are
