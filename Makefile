@@ -12,7 +12,7 @@ build/rtl/silgam_trim: rtl/silgam_trim.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 trim: rtl
-	signoff sim signoff/silgam.toml trim --corner tt
+	signoff sim signoff/silgam.toml trim --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests

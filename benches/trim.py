@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -271,7 +272,9 @@ def main():
     sp = run(sp_deck(env, code), "sparameters", directory)
     s21_db, s11_max_db = need(sp, ["s21_at_60", "s11_max"], "sparameters")
 
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# highest V_CE at {pins[worst][0]}")
+    print(f"# ngspice cpu time {used.ru_utime + used.ru_stime:.0f} s on one core")
     print(f"gain_db = {gain_db:.4f}")
     print(f"cycles = {cycles}")
     print(f"code = {code}")

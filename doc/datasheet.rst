@@ -94,7 +94,131 @@ A new trim needs a new reset, because the zero is taken only after reset.
 Performance
 -----------
 
-DATASHEET_TABLE
+The figures below are from the schematic at the three sign-off corners (tt: 1.2 V, 27 C;
+slow_cold: 1.08 V, -20 C, slow devices and passives; fast_hot: 1.32 V, 85 C, fast devices and
+passives), each from ``signoff sim signoff/silgam.toml BENCH --corner CORNER``. Limits are
+the specification's, and the project's own rows are marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Bench
+   * - Tone gain after trim
+     - -20 dBm at 60 GHz
+     - 12.5 to 15.5 dB
+     - 14.05
+     - 14.64
+     - 14.00
+     - trim
+   * - S21 at 60 GHz at the trimmed code
+     - 5 mismatch samples
+     - 12.5 to 15.5 dB
+     - 13.99 to 14.71
+     - 14.05 to 15.15
+     - 14.00 to 14.50
+     - trim
+   * - Trimmed code
+     - nominal devices
+     -
+     - 11
+     - 24
+     - 9
+     - trim
+   * - Search length
+     - clock cycles from ``start`` to ``done``
+     - at most 16
+     - 11
+     - 11
+     - 11
+     - trim
+   * - S11
+     - 57 to 64 GHz, trimmed code
+     - at most -7 dB
+     - -17.7
+     - -11.2
+     - -15.2
+     - trim
+   * - DC power
+     - trimmed code, from the transient
+     - at most 32 mW at tt
+     - 15.5
+     - 15.2
+     - 17.9
+     - trim
+   * - Peak V_CE
+     - 1.32 V supply, over the whole search
+     - at most 1.55 V
+     - 1.379
+     - 1.378
+     - 1.372
+     - trim
+   * - Gain range over the 32 codes
+     - S21 at 60 GHz before trim
+     - at least 6 dB
+     - 5.64
+     - 4.80
+     - 6.88
+     - sweep
+   * - Largest and smallest gain step
+     - S21 at 60 GHz before trim
+     - 0 to 0.5 dB
+     - 0.069 to 0.397
+     - 0.062 to 0.340
+     - 0.083 to 0.465
+     - sweep
+   * - Least Rollett k and mu
+     - 1 to 200 GHz, every code
+     - above 1
+     - 3.31, 1.079
+     - 3.19, 1.091
+     - 3.26, 1.067
+     - sweep
+   * - Noise figure
+     - 60 GHz, .noise estimate
+     - at most 7 dB (stretch)
+     - 6.24
+     - 6.35
+     - 6.33
+     - noise
+   * - Bias error at 1 us after power-up
+     - supply and ``iref`` ramped in 100 ns
+     - at most 2 %
+     - 3.4e-5
+     - 7.5e-5
+     - 3.9e-4
+     - startup
+   * - Detector and comparator offset (own row)
+     - after zero, 3 sigma of 10 samples
+     - -0.2 to 0.2 dB
+     - -0.186
+     - -0.239
+     - -0.191
+     - offset
+   * - Drift of the stored zero (own row)
+     - over 2 us
+     - at most 0.05 dB
+     - 0.045
+     - 0.003
+     - 0.038
+     - offset
+   * - Gain error at the decision (own row)
+     - code step 16 to 8
+     - at most 0.1 dB
+     - 0.149
+     - 0.112
+     - 0.211
+     - trim
+
+At the crossings that the corners miss, the tone gain after trim is 14.06 dB with fast devices
+at -20 C (peak V_CE 1.465 V) and 12.80 dB with slow devices at 85 C, where the search ends
+at code 31. The gain range and the gain-error rows are not met yet, and the offset row is
+missed at slow_cold; they are listed with their figures in ``signoff/pending``.
 
 Curves
 ------

@@ -125,6 +125,8 @@ Gain still moving at the decision
    settle row; the figure is in the pending list).
 
 Closed-loop trim run over its time budget
-   One closed-loop trim run at the typical corner takes about 6.5 minutes on one core
-   against a 3 minute budget. About half of that is the DAC's PSP devices, which are
-   evaluated at every one of the 40 or so time steps that each 60 GHz period needs.
+   One closed-loop trim run (the search, the two settling decks and the S-parameters)
+   takes about 4 minutes of CPU time on one core against a 3 minute budget: the ten runs of
+   ``signoff sim signoff/silgam.toml trim --corner tt`` used 40.2 CPU-minutes. Most of that is the
+   DAC's PSP devices, which are evaluated at every one of the 40 or so time steps that each
+   60 GHz period needs. The bench prints its own CPU time as a comment line.

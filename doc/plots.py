@@ -22,8 +22,11 @@ RUN = ROOT / "build" / "signoff" / "silgam.sim.sweep" / "spec" / "sweep"
 
 
 def sweep(corner):
-    subprocess.run(["signoff", "sim", "signoff/silgam.toml", "sweep", "--corner", corner],
-                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    # a missed row makes signoff exit 1, which is no reason to skip the curve; a failed run
+    # leaves no S-parameter files, and reading them then fails
+    result = subprocess.run(["signoff", "sim", "signoff/silgam.toml", "sweep", "--corner", corner],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, end="")
     data = [read_sparams(RUN / corner / f"sparameters_{code}") for code in range(32)]
     return data
 

@@ -39,7 +39,50 @@ ref_in --+-- rppd DC return                 |                    detector B --+ 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads, simulated by
+`signoff sim signoff/silgam.toml BENCH --corner CORNER` for each bench at each of the three
+corners (tt: 1.2 V, 27 C; slow_cold: 1.08 V, -20 C; fast_hot: 1.32 V, 85 C). Where a row
+asks for mismatch, the figure is the worst of the samples or the mean plus or minus 3 sigma,
+as the row states. The rows marked *own* are the project's own rows in `signoff/silgam.toml`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| function_typical | 12.5 to 15.5 dB | 14.05 | | | trim | met |
+| function | 12.5 to 15.5 dB | 14.05 | 14.64 | 14.00 | trim | met |
+| s21_trimmed, 5 samples | 12.5 to 15.5 dB | 13.99 to 14.71 | 14.05 to 15.15 | 14.00 to 14.50 | trim | met |
+| search_cycles | at most 16 | 11 | 11 | 11 | trim | met |
+| s11, 57 to 64 GHz | at most -7 dB | -17.7 | -11.2 | -15.2 | trim | met |
+| power | at most 32 mW | 15.5 | | | trim | met |
+| vce_peak, at 1.32 V | at most 1.55 V | 1.379 | 1.378 | 1.372 | trim | met |
+| stability_k, 1 to 200 GHz | above 1 | 3.31 | 3.19 | 3.26 | sweep | met |
+| stability_mu, 1 to 200 GHz | above 1 | 1.079 | 1.091 | 1.067 | sweep | met |
+| dac_range | at least 6 dB | 5.64 | 4.80 | 6.88 | sweep | missed, pending |
+| dac_step | at most 0.5 dB | 0.397 | 0.340 | 0.465 | sweep | met |
+| dac_monotonic | at least 0 dB | 0.069 | 0.062 | 0.083 | sweep | met |
+| stage1_stability | above 1 | 1.100 | 1.118 | 1.083 | stages | met |
+| stage2_stability | above 1 | 1.079 | 1.090 | 1.066 | stages | met |
+| startup, after 1 us | at most 2 % | 3.4e-5 | 7.5e-5 | 3.9e-4 | startup | met |
+| stage1_gmax (stretch) | within 3 dB | 13.5 | 12.5 | 14.7 | stages | missed, pending |
+| stage2_gmax (stretch) | within 3 dB | 13.1 | 12.2 | 14.2 | stages | missed, pending |
+| noise_figure (stretch) | at most 7 dB | 6.24 | 6.35 | 6.33 | noise | met |
+| model_agreement | within 1 dB | | | | model | not built, pending |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | logic, flow | not built, pending |
+| function_cold_fast (own, fast at -20 C) | 12.5 to 15.5 dB | | | 14.06 | trim | met |
+| vce_peak_cold_fast (own, fast at -20 C) | at most 1.55 V | | | 1.465 | trim | met |
+| function_hot_slow (own, slow at 85 C) | 12.5 to 15.5 dB | | 12.80 | | trim | met |
+| stability_k_cold_fast (own) | above 1 | | | 2.37 | sweep | met |
+| stability_mu_cold_fast (own) | above 1 | | | 1.056 | sweep | met |
+| stage1_stability_cold_fast (own) | above 1 | | | 1.079 | stages | met |
+| stage2_stability_cold_fast (own) | above 1 | | | 1.055 | stages | met |
+| code0_gain (own, mean + 3 sigma, 10 samples) | at most 13 dB | 12.18 | 11.48 | 12.10 | ends | met |
+| code31_gain (own, mean - 3 sigma, 10 samples) | at least 15 dB | 16.47 | 15.09 | 17.40 | ends | met |
+| code16_gain_cold_fast (own, fast at -20 C) | at most 17 dB | | | 18.41 | ends | missed, pending |
+| offset (own, 3 sigma, 10 samples) | -0.2 to 0.2 dB | -0.186 | -0.239 | -0.191 | offset | missed at slow_cold, pending |
+| hold_drift (own, over 2 us) | at most 0.05 dB | 0.045 | 0.003 | 0.038 | offset | met |
+| settle (own, step 16 to 8) | at most 0.1 dB | 0.149 | 0.112 | 0.211 | trim | missed, pending |
+
+The trimmed code is 11 at tt, 24 at slow_cold and 9 at fast_hot. One trim run takes about
+4 CPU-minutes on one core, against a budget of 3 minutes (listed in `signoff/pending`).
 
 ## Sign-off
 
