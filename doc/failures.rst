@@ -110,6 +110,15 @@ Gain law that cannot meet range and step together
    the one chosen (out1 176 uA + 7.2 uA a code, out2 704 uA + 16 uA a code) keeps the steps
    and the end codes inside their limits and leaves dac_range short (attempt 1 of the row).
 
+   Attempt 2 made stage 1's mirror law more convex, with 1.5 and 2 times the emitter
+   resistor xre and the offset and LSB of output 1 re-chosen (sweep bench at tt, slow_cold
+   and fast_hot, six points). The range at fast_hot stayed 1.34 to 1.44 times that at slow_cold,
+   and the lower offsets that a larger xre needs put code 0 lower on the steep part of the
+   law, so the largest step grew faster than the range (for example 0.51 dB at slow_cold and
+   0.69 dB at fast_hot for 5.9 and 8.4 dB of range). The ratio between the corners, not the
+   law's shape, is what limits the row, so the next attempt must make the current range
+   itself depend on the corner. The design keeps attempt 1's law.
+
 Gain still moving at the decision
    The trim bench left 0.19 dB of gain error at the decision that follows the code step 16
    to 8 (tt), against 0.1 dB. Stepping the chain and reading the tone every nanosecond for
