@@ -19,8 +19,8 @@ rf_in --[match]--[stage1_core]--[interstage]--[stage2_core]--[match]--+---------
                       |                            |                  |
      iref ----[bias_dac: out1, out2] <-- code[4:0]               detector A --+
                                             ^                                 +--[comparator]--> high
-ref_in --+-- rppd DC return                 |                    detector B --+       ^ clk
-         +----------------------------------|-------------------------+              |
+ref_in --[divider (two cmim)]---------------|------------------> detector B --+       ^ clk
+                                            |                                        |
                                             |       zero -> detector_pair            |
                                    [silgam_trim: clk rst_n start high -> code[4:0] zero done]
 ```
