@@ -82,8 +82,10 @@ The tester runs these steps at the temperature and supply of use.
    to 0 and holds ``zero`` high for 12 cycles, while the detector pair stores its offsets.
 #. Wait until ``zero`` is low (48 ns after the release). The tone must still be off.
 #. Apply the -20 dBm 60 GHz tone to ``rf_in`` and ``ref_in`` together, each through 50 ohm.
-   The stored zero holds for at least 2 us, so the tone and ``start`` must both follow
-   within that time.
+   The stored zero is specified for 2 us, so the tone and ``start`` must both follow
+   within that time. The offset bench simulates 0.5 us of hold and scales the drift by four,
+   because the leakage that causes it is constant over the hold; the result is at most
+   0.045 dB.
 #. Raise ``start`` at least 1 ns after the tone and keep it high. The search runs MSB first,
    two clock cycles a bit, and ``done`` rises 11 clock cycles after the first rising edge
    that sees ``start``.
