@@ -82,10 +82,11 @@ The tester runs these steps at the temperature and supply of use.
    to 0 and holds ``zero`` high for 12 cycles, while the detector pair stores its offsets.
 #. Wait until ``zero`` is low (48 ns after the release). The tone must still be off.
 #. Apply the -20 dBm 60 GHz tone to ``rf_in`` and ``ref_in`` together, each through 50 ohm.
-   The stored zero is specified for 2 us, so the tone and ``start`` must both follow
-   within that time. The offset bench simulates 0.5 us of hold and scales the drift by four,
-   because the leakage that causes it is constant over the hold; the result is at most
-   0.045 dB.
+   The stored zero is meant to hold for 2 us. The offset bench simulates 0.5 us of hold and
+   scales the drift by four, and at 3 sigma of 10 samples it gives 0.014 dB at tt but
+   0.060 dB at slow_cold and 0.83 dB at fast_hot against 0.05 dB. Until the hold is mended,
+   the tone and ``start`` should follow within 100 ns, over which the same figures scale to
+   0.04 dB at fast_hot.
 #. Raise ``start`` at least 1 ns after the tone and keep it high. The search runs MSB first,
    two clock cycles a bit, and ``done`` rises 11 clock cycles after the first rising edge
    that sees ``start``.
@@ -203,11 +204,11 @@ the specification's, and the project's own rows are marked.
      - -0.191
      - offset
    * - Drift of the stored zero (own row)
-     - over 2 us
+     - over 2 us, mean plus 3 sigma of 10 samples
      - at most 0.05 dB
-     - 0.045
-     - 0.003
-     - 0.038
+     - 0.014
+     - 0.060
+     - 0.834
      - offset
    * - Gain error at the decision (own row)
      - code step 16 to 8
@@ -219,8 +220,9 @@ the specification's, and the project's own rows are marked.
 
 At the crossings that the corners miss, the tone gain after trim is 14.06 dB with fast devices
 at -20 C (peak V_CE 1.465 V) and 12.80 dB with slow devices at 85 C, where the search ends
-at code 31. The gain range and the gain-error rows are not met yet, and the offset row is
-missed at slow_cold; they are listed with their figures in ``signoff/pending``.
+at code 31. The gain range and the gain-error rows are not met yet, the offset row is missed at
+slow_cold and the hold drift at slow_cold and fast_hot; they are listed with their figures in
+``signoff/pending``.
 
 Curves
 ------

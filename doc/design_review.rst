@@ -111,7 +111,7 @@ Second review
        tester applies the tone after that and then raises ``start``. The auto-zero holds on
        capacitors at MOS gates, and the longest wait it supports is stated in the datasheet.
      - ``trim`` (sequence as in the datasheet), ``offset`` (own row hold_drift over 2 us)
-     - hold_drift 0.045 / 0.003 / 0.038 dB; with the zero ended before the tone, trim ends at 14.05 / 14.64 / 14.00 dB
+     - with the zero ended before the tone, trim ends at 14.05 / 14.64 / 14.00 dB; hold_drift at 3 sigma 0.014 / 0.060 / 0.834 dB, missed at slow_cold and fast_hot and pending
    * - 2
      - Mirror mismatch of 14 % shifts the end-code gains by about 3 dB at 3 sigma, so the
        search can end at code 0 or code 31 outside the window.

@@ -82,6 +82,34 @@ Bias that needs about 100 ns to start
    for the supply and reference current at least 1 us before reset is released, and the
    closed-loop bench starts from the operating point.
 
+Comparator kickback stored by the output zero
+   The offset row gave -0.239 dB at slow_cold (mean less 3 sigma of 10 samples) against
+   0.2 dB, with -0.186 and -0.191 dB at tt and fast_hot. Runs with the mismatch switched off
+   on every device but one group showed the cause. The comparator kicks ``a_out`` and
+   ``b_out`` by about 250 mV at slow_cold and 500 mV at fast_hot every cycle, because those
+   nodes are held only through the 1 pF coupling capacitors and the 10 kohm preamplifier
+   loads. While ``zero`` is high, the minimum-size output switches turn that kick into a
+   stored difference through their on-resistance mismatch: 0.057 dB sigma from the switches
+   alone at slow_cold, against 0.014 dB from the preamplifier and 0.021 dB from the detector
+   HBTs. At fast_hot the comparator's own offset dominates, 3 to 4 mV sigma at its inputs
+   against about 1 mV planned. Longer output switches (4u/0.5u) bring slow_cold to
+   -0.117 dB but take fast_hot to about -0.30 dB, and with a larger comparator input pair as
+   well fast_hot reaches -0.181 dB while the hold drift rises to 0.12 dB. The design is
+   unchanged (attempt 1 of the row), and the next attempt must remove the kickback itself.
+   The samples also sit 0.03 to 0.06 dB below the nominal run, for a reason not yet found.
+
+Stored zero that drifts under mismatch when hot
+   The hold_drift row first judged only the nominal run, which drifts by at most 0.045 dB
+   over 2 us. The mismatch samples of the same bench drift by 0.04 to 0.56 dB at fast_hot,
+   and the row now takes mean plus 3 sigma of 10 samples: 0.834 dB at fast_hot and
+   0.060 dB at slow_cold against 0.05 dB. The comparator keeps clocking through the hold
+   and swings the held outputs by 250 to 500 mV each cycle, so the off switches to ``vcm``
+   leak in pulses, and their threshold mismatch makes the two sides leak differently. Wider
+   output switches, tried for the offset, raised the nominal drift at fast_hot to 0.12 dB.
+   The design is unchanged (attempt 1 of the row). The datasheet asks for ``start`` within
+   100 ns of the end of the zero until the hold is mended, and the next attempt must stop
+   the kick on the held nodes or hold them with a lower-leakage switch.
+
 Chain integration
 -----------------
 

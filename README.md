@@ -78,7 +78,7 @@ as the row states. The rows marked *own* are the project's own rows in `signoff/
 | code31_gain (own, mean - 3 sigma, 10 samples) | at least 15 dB | 16.47 | 15.09 | 17.40 | ends | met |
 | code16_gain_cold_fast (own, fast at -20 C) | at most 17 dB | | | 18.41 | ends | missed, pending |
 | offset (own, 3 sigma, 10 samples) | -0.2 to 0.2 dB | -0.186 | -0.239 | -0.191 | offset | missed at slow_cold, pending |
-| hold_drift (own, over 2 us) | at most 0.05 dB | 0.045 | 0.003 | 0.038 | offset | met |
+| hold_drift (own, over 2 us, mean + 3 sigma, 10 samples) | at most 0.05 dB | 0.014 | 0.060 | 0.834 | offset | missed at slow_cold and fast_hot, pending |
 | settle (own, step 16 to 8) | at most 0.1 dB | 0.149 | 0.112 | 0.211 | trim | missed, pending |
 
 The trimmed code is 11 at tt, 24 at slow_cold and 9 at fast_hot. One trim run takes about
