@@ -102,9 +102,10 @@ Stored zero that drifts under mismatch when hot
    The hold_drift row first judged only the nominal run, which drifts by at most 0.045 dB
    over 2 us. The mismatch samples of the same bench drift by 0.04 to 0.56 dB at fast_hot,
    and the row now takes mean plus 3 sigma of 10 samples: 0.834 dB at fast_hot and
-   0.060 dB at slow_cold against 0.05 dB. The comparator keeps clocking through the hold
-   and swings the held outputs by 250 to 500 mV each cycle, so the off switches to ``vcm``
-   leak in pulses, and their threshold mismatch makes the two sides leak differently. Wider
+   0.060 dB at slow_cold against 0.05 dB. The likely cause, not yet isolated by a run, is
+   that the comparator keeps clocking through the hold and swings the held outputs by 250 to
+   500 mV each cycle, so the off switches to ``vcm`` leak in pulses, and their threshold
+   mismatch makes the two sides leak differently. Wider
    output switches, tried for the offset, raised the nominal drift at fast_hot to 0.12 dB.
    The design is unchanged (attempt 1 of the row). The datasheet asks for ``start`` within
    100 ns of the end of the zero until the hold is mended, and the next attempt must stop
