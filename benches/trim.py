@@ -24,8 +24,10 @@ TOP_FILES = ["top/rf_chain.sp", "top/silgam.sp"]
 # reltol 1e-3 read the 60 GHz output 0.24 dB low against 1e-4; 2e-4 is within 0.04 dB at 40 % fewer steps
 TRANSIENT_OPTIONS = ".options reltol=2e-4"
 
-# the operating point at slow, 1.32 v and -20 c fails with the default limits
-OP_OPTIONS = ".options itl1=2000 itl6=200 gmin=1e-14"
+# the auto-zero nodes float at the operating point, before the logic raises zero, and the
+# solver then converges or not by chance of its gmin steps; 1 tohm on every node gives them
+# a dc path and leaves the 1 pf holds a time constant of a second
+OP_OPTIONS = ".options rshunt=1e12"
 CHIP = ("xchip rf_in rf_out ref_in iref clk code4 code3 code2 code1 code0 zero high vdd vss silgam")
 
 

@@ -119,6 +119,15 @@ Floating tap node
    point failed after gmin and source stepping (singular matrix at the tap). A 20 um rppd
    return from the tap to vss was added; it loads the tap by under 1 % at 60 GHz.
 
+Operating point found by chance
+   The full sign-off run lost two of the five slow_cold mismatch samples of the trim bench:
+   the operating point failed after gmin and source stepping, and the transient's own
+   operating point stopped with 'timestep too small' at a stage 1 HBT. Raised iteration
+   limits and a lower gmin mended the 1.32 V, -20 C run but broke those two samples. The
+   cause is the auto-zero nodes, which float at the operating point because the logic has
+   not yet raised ``zero``. A 1 Tohm shunt on every node (``rshunt``) gives them a DC path,
+   and with it the operating point of all 23 trim runs of the sign-off converged.
+
 60 GHz tone read low at the default tolerance
    With reltol = 1e-3 the closed-loop transient read the output tone 0.24 dB low against
    reltol = 1e-4, whatever the largest time step. The trim benches run at reltol = 2e-4,
