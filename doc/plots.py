@@ -31,6 +31,16 @@ def sweep(corner):
     return data
 
 
+def save(figure, axis, xlabel, ylabel, title, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.4)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
+
+
 def main():
     results = {corner: sweep(corner) for corner in CORNERS}
 
@@ -39,13 +49,8 @@ def main():
         gains = [at_frequency(f, db20(s[:, 1, 0]), 60e9) for f, s in data]
         axis.plot(range(32), gains, marker=".", label=corner)
     axis.axhspan(12.5, 15.5, color="0.9", label="trimmed window")
-    axis.set_xlabel("code")
-    axis.set_ylabel("S21 at 60 GHz (dB)")
-    axis.set_title("Gain against code, schematic, sweep bench")
-    axis.grid(True, alpha=0.4)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "gain_against_code.png")
+    save(figure, axis, "code", "S21 at 60 GHz (dB)", "Gain against code, schematic, sweep bench",
+         "gain_against_code.png")
 
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
     frequency, s = results["tt"][16]
@@ -55,13 +60,8 @@ def main():
     axis.plot(frequency[band] / 1e9, db20(s[band, 1, 1]), label="S22")
     axis.axvspan(57, 64, color="0.9")
     axis.set_xlim(1, 120)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("dB")
-    axis.set_title("S-parameters at code 16, tt, schematic")
-    axis.grid(True, alpha=0.4)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "sparameters_code16.png")
+    save(figure, axis, "frequency (GHz)", "dB", "S-parameters at code 16, tt, schematic",
+         "sparameters_code16.png")
 
 
 if __name__ == "__main__":
