@@ -126,7 +126,10 @@ Operating point found by chance
    limits and a lower gmin mended the 1.32 V, -20 C run but broke those two samples. The
    cause is the auto-zero nodes, which float at the operating point because the logic has
    not yet raised ``zero``. A 1 Tohm shunt on every node (``rshunt``) gives them a DC path,
-   and with it the operating point of all 23 trim runs of the sign-off converged.
+   and with it the operating point of all 23 trim runs of the sign-off converged. The
+   nominal slow_cold search, which had ended at code 24 (14.64 dB) from the old operating
+   point, now ends at code 19 (14.10 dB), so the floating start had also moved its first
+   decisions.
 
 60 GHz tone read low at the default tolerance
    With reltol = 1e-3 the closed-loop transient read the output tone 0.24 dB low against
