@@ -128,7 +128,7 @@ Operating point found by chance
    not yet raised ``zero``. A 1 Tohm shunt on every node (``rshunt``) gives them a DC path,
    and with it the operating point of all 23 trim runs of the sign-off converged. The
    nominal slow_cold search, which had ended at code 24 (14.64 dB) from the old operating
-   point, now ends at code 19 (14.10 dB), so the floating start had also moved its first
+   point, now ends at code 19 (14.10 dB), which suggests that the floating start had also moved its first
    decisions.
 
 60 GHz tone read low at the default tolerance
