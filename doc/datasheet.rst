@@ -116,21 +116,21 @@ the specification's, and the project's own rows are marked.
      - -20 dBm at 60 GHz
      - 12.5 to 15.5 dB
      - 14.05
-     - 14.64
+     - 14.10
      - 14.00
      - trim
    * - S21 at 60 GHz at the trimmed code
      - 5 mismatch samples
      - 12.5 to 15.5 dB
-     - 13.99 to 14.71
-     - 14.05 to 15.15
+     - 13.99 to 14.53
+     - 14.05 to 14.55
      - 14.00 to 14.50
      - trim
    * - Trimmed code
      - nominal devices
      -
      - 11
-     - 24
+     - 19
      - 9
      - trim
    * - Search length
@@ -144,14 +144,14 @@ the specification's, and the project's own rows are marked.
      - 57 to 64 GHz, trimmed code
      - at most -7 dB
      - -17.7
-     - -11.2
+     - -11.9
      - -15.2
      - trim
    * - DC power
      - trimmed code, from the transient
      - at most 32 mW at tt
      - 15.5
-     - 15.2
+     - 13.9
      - 17.9
      - trim
    * - Peak V_CE
@@ -215,7 +215,7 @@ the specification's, and the project's own rows are marked.
      - at most 0.1 dB
      - 0.149
      - 0.112
-     - 0.211
+     - 0.210
      - trim
 
 At the crossings that the corners miss, the tone gain after trim is 14.06 dB with fast devices

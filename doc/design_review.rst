@@ -41,7 +41,7 @@ First review
        depends on the area, and the pair's DC difference and the preamplifier's offset are
        stored on series capacitors while ``zero`` is high.
      - ``offset`` (own row, 0.2 dB at 3 sigma), ``trim`` (s21_trimmed with 5 samples)
-     - offset -0.186 / -0.239 / -0.191 dB at 3 sigma, missed at slow_cold and pending; s21_trimmed 13.99 to 15.15 dB over 15 samples
+     - offset -0.186 / -0.239 / -0.191 dB at 3 sigma, missed at slow_cold and pending; s21_trimmed 13.99 to 14.55 dB over 15 samples
    * - R3
      - rsil's temperature coefficient and spread move a 50 ohm reference termination from
        -1.44 dB (bcs, -20 C) to +1.20 dB (wcs, 85 C).
@@ -75,20 +75,20 @@ First review
      - Stage 2's current at the lowest code that a search can reach is at least 2.5 times
        its peak signal current.
      - ``trim`` (gain_db against s21_db at each corner)
-     - gain_db less s21_db is -0.24 / -0.17 / -0.14 dB
+     - gain_db less s21_db is -0.24 / -0.23 / -0.14 dB
    * - R7
      - The trim budget summed to 1.71 to 1.79 dB against a 1.5 dB window.
      - degrading
      - Re-summed to 1.25 dB with the zeroed pair, a 0.2 dB offset row and a settling line.
      - ``offset``, ``trim`` (settle_db, s21_trimmed)
-     - settle 0.149 / 0.112 / 0.211 dB, missed and pending; offset as in R2
+     - settle 0.149 / 0.112 / 0.210 dB, missed and pending; offset as in R2
    * - R8
      - The comparator fired 4 ns after the code change, before bias and detectors settled.
      - degrading
      - The comparator evaluates while ``clk`` is low in the second cycle of a bit, 6 ns after
        the change, and the logic takes the held decision at the next rising edge.
      - ``trim`` (settle_db on the step 16 to 8)
-     - settle 0.149 / 0.112 / 0.211 dB, missed and pending; the rest is the RF devices' thermal tail (doc/failures.rst)
+     - settle 0.149 / 0.112 / 0.210 dB, missed and pending; the rest is the RF devices' thermal tail (doc/failures.rst)
 
 Second review
 -------------
@@ -111,7 +111,7 @@ Second review
        tester applies the tone after that and then raises ``start``. The auto-zero holds on
        capacitors at MOS gates, and the longest wait it supports is stated in the datasheet.
      - ``trim`` (sequence as in the datasheet), ``offset`` (own row hold_drift over 2 us)
-     - with the zero ended before the tone, trim ends at 14.05 / 14.64 / 14.00 dB; hold_drift at 3 sigma 0.014 / 0.060 / 0.834 dB, missed at slow_cold and fast_hot and pending
+     - with the zero ended before the tone, trim ends at 14.05 / 14.10 / 14.00 dB; hold_drift at 3 sigma 0.014 / 0.060 / 0.834 dB, missed at slow_cold and fast_hot and pending
    * - 2
      - Mirror mismatch of 14 % shifts the end-code gains by about 3 dB at 3 sigma, so the
        search can end at code 0 or code 31 outside the window.
@@ -130,7 +130,7 @@ Second review
        longer enters.
      - ``trim`` own crossing rows. The run with res and cap at opposite corners is not made
        yet and stands in the pending list.
-     - function 14.05 / 14.64 / 14.00 dB; function_cold_fast 14.06 dB; function_hot_slow 12.80 dB
+     - function 14.05 / 14.10 / 14.00 dB; function_cold_fast 14.06 dB; function_hot_slow 12.80 dB
    * - 4
      - No stability row runs at fast transistors and -20 C, the highest-gain condition.
      - blocking

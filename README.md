@@ -48,10 +48,10 @@ as the row states. The rows marked *own* are the project's own rows in `signoff/
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | function_typical | 12.5 to 15.5 dB | 14.05 | | | trim | met |
-| function | 12.5 to 15.5 dB | 14.05 | 14.64 | 14.00 | trim | met |
-| s21_trimmed, 5 samples | 12.5 to 15.5 dB | 13.99 to 14.71 | 14.05 to 15.15 | 14.00 to 14.50 | trim | met |
+| function | 12.5 to 15.5 dB | 14.05 | 14.10 | 14.00 | trim | met |
+| s21_trimmed, 5 samples | 12.5 to 15.5 dB | 13.99 to 14.53 | 14.05 to 14.55 | 14.00 to 14.50 | trim | met |
 | search_cycles | at most 16 | 11 | 11 | 11 | trim | met |
-| s11, 57 to 64 GHz | at most -7 dB | -17.7 | -11.2 | -15.2 | trim | met |
+| s11, 57 to 64 GHz | at most -7 dB | -17.7 | -11.9 | -15.2 | trim | met |
 | power | at most 32 mW | 15.5 | | | trim | met |
 | vce_peak, at 1.32 V | at most 1.55 V | 1.379 | 1.378 | 1.372 | trim | met |
 | stability_k, 1 to 200 GHz | above 1 | 3.31 | 3.19 | 3.26 | sweep | met |
@@ -79,9 +79,9 @@ as the row states. The rows marked *own* are the project's own rows in `signoff/
 | code16_gain_cold_fast (own, fast at -20 C) | at most 17 dB | | | 18.41 | ends | missed, pending |
 | offset (own, 3 sigma, 10 samples) | -0.2 to 0.2 dB | -0.186 | -0.239 | -0.191 | offset | missed at slow_cold, pending |
 | hold_drift (own, over 2 us, mean + 3 sigma, 10 samples) | at most 0.05 dB | 0.014 | 0.060 | 0.834 | offset | missed at slow_cold and fast_hot, pending |
-| settle (own, step 16 to 8) | at most 0.1 dB | 0.149 | 0.112 | 0.211 | trim | missed, pending |
+| settle (own, step 16 to 8) | at most 0.1 dB | 0.149 | 0.112 | 0.210 | trim | missed, pending |
 
-The trimmed code is 11 at tt, 24 at slow_cold and 9 at fast_hot. One trim run takes about
+The trimmed code is 11 at tt, 19 at slow_cold and 9 at fast_hot. One trim run takes about
 4 CPU-minutes on one core, against a budget of 3 minutes (listed in `signoff/pending`).
 
 ## Sign-off
