@@ -176,7 +176,8 @@ Gain still moving at the decision
 
 Closed-loop trim run over its time budget
    One closed-loop trim run (the search, the two settling decks and the S-parameters)
-   takes about 4 minutes of CPU time on one core against a 3 minute budget: the ten runs of
-   ``signoff sim signoff/silgam.toml trim --corner tt`` used 40.2 CPU-minutes. Most of that is the
+   takes about 5 minutes of CPU time on one core against a 3 minute budget: the 23 trim runs
+   of ``signoff run signoff/silgam.toml`` took 293 s each on average, as the bench prints
+   them, with all 8 cores busy. Most of that is the
    DAC's PSP devices, which are evaluated at every one of the 40 or so time steps that each
    60 GHz period needs. The bench prints its own CPU time as a comment line.

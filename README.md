@@ -82,7 +82,8 @@ as the row states. The rows marked *own* are the project's own rows in `signoff/
 | settle (own, step 16 to 8) | at most 0.1 dB | 0.149 | 0.112 | 0.210 | trim | missed, pending |
 
 The trimmed code is 11 at tt, 19 at slow_cold and 9 at fast_hot. One trim run takes about
-4 CPU-minutes on one core, against a budget of 3 minutes (listed in `signoff/pending`).
+5 CPU-minutes on one core (293 s on average over the 23 trim runs of `signoff run`),
+against a budget of 3 minutes (listed in `signoff/pending`).
 
 ## Sign-off
 
