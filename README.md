@@ -83,7 +83,8 @@ as the row states. The rows marked *own* are the project's own rows in `signoff/
 
 The trimmed code is 11 at tt, 19 at slow_cold and 9 at fast_hot. One trim run takes about
 5 CPU-minutes on one core (293 s on average over the 23 trim runs of `signoff run`),
-against a budget of 3 minutes (listed in `signoff/pending`).
+against a budget of 3 minutes (listed in `signoff/pending`). A whole `.ci/run` in a fresh clone took
+23 minutes on 8 cores.
 
 ## Sign-off
 
