@@ -89,7 +89,7 @@ def tran_deck(env, times):
     lines = ["silgam closed-loop trim"] + chip_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
 
     # the run starts from the operating point, where the logic has not yet raised zero, so
-    # the auto-zero nodes start wherever the solver leaves them and the zero must recover them
+    # the auto-zero nodes start where rshunt leaves them and the zero must recover them
     lines += common_sources(vdd)
     lines += [
         f"vtone_in tone_in 0 {tone}",
