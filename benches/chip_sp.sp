@@ -11,6 +11,11 @@ rref_source iref 0 1meg
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 rs_ref ref_in 0 50
+
+* probe pads
+cpad_in rf_in 0 20f
+cpad_out rf_out 0 20f
+cpad_ref ref_in 0 20f
 vclock clk 0 0
 vzero zero_source 0 {vdd}
 rzero zero_source zero 1k

@@ -11,6 +11,9 @@ vsource source 0 dc 0 ac 1
 rsource source rf_in 50
 rload rf_out 0 50
 rs_ref ref_in 0 50
+cpad_in rf_in 0 20f
+cpad_out rf_out 0 20f
+cpad_ref ref_in 0 20f
 vclock clk 0 0
 vzero zero_source 0 {vdd}
 rzero zero_source zero 1k

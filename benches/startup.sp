@@ -11,6 +11,9 @@ rref_source iref 0 1meg
 rs_in rf_in 0 50
 rload rf_out 0 50
 rs_ref ref_in 0 50
+cpad_in rf_in 0 20f
+cpad_out rf_out 0 20f
+cpad_ref ref_in 0 20f
 vclock clk 0 0
 vzero zero_source 0 pwl(0 {vdd*settled} 100n {vdd})
 rzero zero_source zero 1k

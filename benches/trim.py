@@ -72,6 +72,9 @@ def common_sources(vdd):
         "rload rf_out 0 50",
         "rs_in tone_in rf_in 50",
         "rs_ref tone_ref ref_in 50",
+        "cpad_in rf_in 0 20f",
+        "cpad_out rf_out 0 20f",
+        "cpad_ref ref_in 0 20f",
     ]
 
 

@@ -14,10 +14,11 @@ xrm bias mirror vss rppd w=1u l=11.41u  ; cancels the drop of the rf base curren
 xrb bias b vss rppd w=1.5u l=1.48u  ; isolates the base from the mirror at 60 ghz
 
 * feedback
-xcf c b cap_cmim w=1.10u l=1.10u  ; sets k near one at the top of the range
+xcf c b cap_cmim w=1.15u l=1.15u  ; smallest legal mim (mim.a, mim.f), sets k near one at the top of the range
 
 * estimated wire loads, removed when drawn
 cwire_b b vss 2f
 cwire_c c vss 3f
+cwire_cb c b 0.3f  ; collector to base wiring beside xcf
 cwire_bias bias vss 2f
 .ends stage1_core
