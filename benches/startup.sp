@@ -1,5 +1,6 @@
 silgam bias start-up from a supply and reference ramp
 .include top/rf_chain.sp
+.include top/sense.sp
 .include top/silgam.sp
 xchip rf_in rf_out ref_in iref clk code4 code3 code2 code1 code0 zero high vdd vss silgam
 

@@ -19,7 +19,7 @@ IREF = 50e-6
 RESET_END = 4e-9
 ZERO_CYCLES = 12
 FIRST_EDGE = 2e-9
-TOP_FILES = ["top/rf_chain.sp", "top/silgam.sp"]
+TOP_FILES = ["top/rf_chain.sp", "top/sense.sp", "top/silgam.sp"]
 
 # reltol 1e-3 read the 60 GHz output 0.24 dB low against 1e-4; 2e-4 is within 0.04 dB at 40 % fewer steps
 TRANSIENT_OPTIONS = ".options reltol=2e-4"
