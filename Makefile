@@ -1,9 +1,14 @@
 PYTHON ?= python3
+PACKAGES := numpy scikit-rf pytest matplotlib
+CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow,typical_res_fast_cap_slow,typical_res_slow_cap_fast
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl trim unit test plots clean
+.PHONY: all setup rtl trim unit test plots crossings clean
 
 all: rtl
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 rtl: build/rtl/silgam_trim
 
@@ -14,14 +19,28 @@ build/rtl/silgam_trim: rtl/silgam_trim.sv
 trim: rtl
 	signoff sim signoff/silgam.toml trim --corner tt --samples 0
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 test: rtl unit
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-plots:
+plots: setup
 	$(PYTHON) doc/plots.py
+
+# the block benches once at each crossing, outside ci
+# a missed row is a result to record, so signoff's exit 1 passes, but a run that gave no
+# value fails the target; offset takes two mismatch samples because its rows judge nothing else
+crossings: rtl
+	mkdir -p build/crossings
+	signoff sim crossings/silgam_crossings.toml stages sweep ends startup noise trim \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings/blocks > build/crossings/blocks.log; \
+		status=$$?; cat build/crossings/blocks.log; [ $$status -le 1 ]
+	! grep -q 'not measured' build/crossings/blocks.log
+	signoff sim crossings/silgam_crossings.toml offset \
+		--corner $(CROSSINGS) --samples 2 --out build/crossings/offset > build/crossings/offset.log; \
+		status=$$?; cat build/crossings/offset.log; [ $$status -le 1 ]
+	! grep -q 'not measured' build/crossings/offset.log
 
 clean:
 	rm -rf build

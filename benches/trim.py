@@ -135,7 +135,9 @@ def tran_control(env, times, pins):
     saves = {"rf_out", "done", "start", "clk", "code4", "code3", "code2", "code1", "code0"}
     for _, nodes in pins:
         saves.update((nodes["c"], nodes["e"]))
-    lines = [".control", "set num_threads=1", "save i(vsupply) " + " ".join(sorted(saves))]
+    # a deck with xspice 'a' devices gets trtol forced to 1, which halves the time step against
+    # the decks without them; xtrtol puts back the default 7, which reads the tone 0.02 db apart
+    lines = [".control", "set num_threads=1", "set xtrtol=7", "save i(vsupply) " + " ".join(sorted(saves))]
     lines.append(f"tran 10p {times['stop']}")
     lines += [
         f"let in_phase = v(rf_out) * cos(2 * pi * {TONE_HZ} * time)",
@@ -268,11 +270,14 @@ def main():
     vce = need(values, [f"vce_max{index}" for index in range(len(pins))], "trim")
     worst = max(range(len(pins)), key=lambda index: vce[index])
 
-    # the decision falls 1.5 periods after the step; the reference starts settled at code 8
-    step_at = 1e-9
-    early = run(settle_deck(env, step_at, 16, 8, step_at + 1.5 * PERIOD), "settle_step", directory)
-    late = run(settle_deck(env, step_at, 8, 8, 2e-9), "settle_reference", directory)
-    settle_db = abs(db20(amplitude(early, "tone", 1e-9) / amplitude(late, "tone", 1e-9)))
+    # the settle row judges the nominal runs only, so mismatch samples skip its two decks
+    settle_db = None
+    if not os.environ.get("SIGNOFF_SEED"):
+        # the decision falls 1.5 periods after the step; the reference starts settled at code 8
+        step_at = 1e-9
+        early = run(settle_deck(env, step_at, 16, 8, step_at + 1.5 * PERIOD), "settle_step", directory)
+        late = run(settle_deck(env, step_at, 8, 8, 2e-9), "settle_reference", directory)
+        settle_db = abs(db20(amplitude(early, "tone", 1e-9) / amplitude(late, "tone", 1e-9)))
 
     sp = run(sp_deck(env, code), "sparameters", directory)
     s21_db, s11_max_db = need(sp, ["s21_at_60", "s11_max"], "sparameters")
@@ -287,7 +292,10 @@ def main():
     print(f"s11_max_db = {s11_max_db:.4f}")
     print(f"power_mw = {-current * vdd * 1e3:.4f}")
     print(f"vce_peak_v = {vce[worst]:.4f}")
-    print(f"settle_db = {settle_db:.4f}")
+    if settle_db is None:
+        print("# settle decks left out of this mismatch sample")
+    else:
+        print(f"settle_db = {settle_db:.4f}")
 
 
 if __name__ == "__main__":
