@@ -25,11 +25,10 @@ xccm vcm vss cap_cmim w=18u l=18u ; 0.5 pf against kickback while zero is high
 * detector a
 xcina a_in a_base cap_cmim w=16.3u l=16.3u ; 400 ff, large against the base so its area draw barely moves the divider
 xrba nbase a_base vss rppd w=0.5u l=7.6u ; 4 kohm, the input capacitor charges well within the zero
-xqa1 a_col a_base a_emit vss npn13G2 Nx=1 ; two separate instances average the area draw
-xqa2 a_col a_base a_emit vss npn13G2 Nx=1
-xrea a_emit vss vss rppd w=2u l=9.4u ; 1.25 kohm sets the current almost independently of the area
+xqa a_col a_base a_emit vss npn13G2 Nx=1 ; one smallest emitter, its area draw moves the tap's bottom leg least
+xrea a_emit vss vss rppd w=2u l=7.2u ; 0.96 kohm sets the current almost independently of the area
 xcea a_emit vss cap_cmim w=23u l=23u ; 0.8 pf grounds the emitter at 60 ghz and settles in 0.3 ns
-xrca vdd a_col vss rppd w=2u l=63.5u ; about 6.5 times the emitter resistor, wide for matching
+xrca vdd a_col vss rppd w=2u l=63.5u ; about 8.5 times the emitter resistor, wide for matching
 xccola a_col vss cap_cmim w=3.6u l=3.6u ; 20 ff takes the 60 ghz collector current
 xrfa a_col a_filt vss rppd w=1u l=7.5u ; 2 kohm with the coupling path filters the residual tone
 xc1a a_filt a_gate cap_cmim w=16.3u l=16.3u ; 400 ff against about 60 ff of preamplifier input
@@ -37,9 +36,8 @@ xc1a a_filt a_gate cap_cmim w=16.3u l=16.3u ; 400 ff against about 60 ff of prea
 * detector b
 xcinb b_in b_base cap_cmim w=16.3u l=16.3u ; as detector a
 xrbb nbase b_base vss rppd w=0.5u l=7.6u
-xqb1 b_col b_base b_emit vss npn13G2 Nx=1
-xqb2 b_col b_base b_emit vss npn13G2 Nx=1
-xreb b_emit vss vss rppd w=2u l=9.4u
+xqb b_col b_base b_emit vss npn13G2 Nx=1
+xreb b_emit vss vss rppd w=2u l=7.2u
 xceb b_emit vss cap_cmim w=23u l=23u
 xrcb vdd b_col vss rppd w=2u l=63.5u
 xccolb b_col vss cap_cmim w=3.6u l=3.6u
@@ -59,15 +57,23 @@ xmpa2 b_amp a_mid tail2 vdd sg13_lv_pmos w=10u l=0.25u ng=2 as=1.5p ad=1.5p ps=1
 xmpb2 a_amp b_mid tail2 vdd sg13_lv_pmos w=10u l=0.25u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 xrl2a a_amp vss vss rppd w=1u l=40u ; 10 kohm, gain about 4
 xrl2b b_amp vss vss rppd w=1u l=40u
-xc2a a_amp a_out cap_cmim w=25.8u l=25.8u ; 1 pf, about ten times the comparator input
-xc2b b_amp b_out cap_cmim w=25.8u l=25.8u
+xc2a a_amp a_hold cap_cmim w=25.8u l=25.8u ; 1 pf, about twenty times the buffer input
+xc2b b_amp b_hold cap_cmim w=25.8u l=25.8u
+
+* buffer between the held nodes and the comparator
+* the comparator kicks its inputs by several hundred millivolts each cycle, so it must never see the held nodes
+xmtail3 tail3 pref vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.2p ad=3.2p ps=27u pd=27u ; eight units, 72 ua
+xmpa3 b_out a_hold tail3 vdd sg13_lv_pmos w=16u l=0.25u ng=4 as=2.4p ad=2.4p ps=22u pd=22u ; 4 um2, near 1 mv sigma
+xmpb3 a_out b_hold tail3 vdd sg13_lv_pmos w=16u l=0.25u ng=4 as=2.4p ad=2.4p ps=22u pd=22u
+xrl3a a_out vss vss rppd w=1u l=33u ; 8.3 kohm, output at the comparator's input common mode
+xrl3b b_out vss vss rppd w=1u l=33u
 
 * auto-zero switches
 * the output switches open about 1 ns after the gate switches, so that the gate switches' charge is stored too
 xsga a_gate zero vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, and identical on both sides so the charge cancels
 xsgb b_gate zero vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsoa a_out zero_late vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsob b_out zero_late vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsoa a_hold zero_late vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsob b_hold zero_late vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * zero delayed on its falling edge
 xmd1p zero_n zero vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u ; weak pull-up sets the delay
@@ -77,8 +83,8 @@ xmd2p zero_late zero_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xmd2n zero_late zero_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire loads, removed when drawn
-cwire1 a_out vss 3f
-cwire2 b_out vss 3f
+cwire1 a_hold vss 3f
+cwire2 b_hold vss 3f
 cwire3 a_gate vss 2f
 cwire4 b_gate vss 2f
 cwire5 a_mid vss 2f
@@ -88,5 +94,8 @@ cwire8 b_amp vss 2f
 cwire9 nbase vss 3f
 cwire10 tail1 vss 2f
 cwire11 tail2 vss 2f
+cwire12 tail3 vss 2f
+cwire13 a_out vss 2f
+cwire14 b_out vss 2f
 
 .ends detector_pair
