@@ -110,15 +110,18 @@ set slope_value = "$&slope"
 meas tran supply_current avg i(vdd) from=58n to=106n
 
 * hold without the tone, with the clock running
-* 0.5 us is simulated and the drift scaled to 2 us, because over 2 us at fast_hot it grew linearly in time
+* 0.5 us is simulated, because the difference steps once after the zero and then leaks slowly
+* (a 2 us run at fast_hot settled within 0.5 us and then moved under 10 uv), so the step is taken
+* whole and the rate over the last 0.25 us is extrapolated over the remaining 1.5 us
 alterparam tone=0
 reset
 save v(xpair.a_hold) v(xpair.b_hold)
 tran 200p 556n 0 500p
 let hold_diff = v(xpair.a_hold) - v(xpair.b_hold)
 meas tran hold_start avg hold_diff from=52n to=56n
+meas tran hold_mid avg hold_diff from=302n to=306n
 meas tran hold_end avg hold_diff from=552n to=556n
-let drift_db = 4*abs(hold_end - hold_start)/$slope_value
+let drift_db = (abs(hold_end - hold_start) + 6*abs(hold_end - hold_mid))/$slope_value
 print drift_db
 .endc
 .end

@@ -5,7 +5,7 @@ xmref pref pref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xrref pref vss vss rppd w=0.5u l=110u ; about 9 ua at tt
 xmrep nbase pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.8p ad=0.8p ps=6.7u pd=6.7u ; two units, 18 ua
 xqrep nbase nbase rep_e vss npn13G2 Nx=1 ; smallest emitter, its area draw moves both detectors alike
-xrrep rep_e vss vss rppd w=2u l=42.5u ; 100 mv, so about 85 mv is left across each detector emitter resistor
+xrrep rep_e vss vss rppd w=2u l=42.5u ; 100 mv, so about 60 mv is left across each detector emitter resistor
 
 * start-up helper
 * the replica alone needs about 25 ns to charge both input capacitors, so a helper pulls nbase up
