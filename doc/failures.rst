@@ -181,3 +181,12 @@ Closed-loop trim run over its time budget
    them, with all 8 cores busy. Most of that is the
    DAC's PSP devices, which are evaluated at every one of the 40 or so time steps that each
    60 GHz period needs. The bench prints its own CPU time as a comment line.
+
+   The 40 steps a period were the cause. A deck with XSPICE ``A`` devices (the bridges and
+   the logic's ``d_cosim``) gets its trtol forced from 7 to 1 by ngspice, which prints
+   'Reducing trtol to 1 for xspice 'A' devices'. The settling decks, which have no such
+   device, took about 1060 steps a nanosecond of tone, and the closed-loop deck 2370 at the
+   same reltol, and ``.options trtol`` had no effect on it. The trim deck now sets
+   ``xtrtol=7``. At tt the closed-loop deck then took 146 s against 300 s, chose the same
+   code and read the tone 0.02 dB apart, and its settling decks (26 s) run only in the
+   nominal runs, because the settle row judges no mismatch sample.

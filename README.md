@@ -98,13 +98,17 @@ yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
+| `make setup` | Installs the Python packages that the benches and tests import (numpy, scikit-rf, pytest, matplotlib) |
 | `make trim` | The closed-loop trim at the typical corner, printing the chosen code, the gain and the power |
-| `make test` | The unit tests, then the whole sign-off run on each configuration in `signoff/` |
+| `make test` | The set-up, the unit tests, then the whole sign-off run on each configuration in `signoff/` |
+| `make crossings` | The block benches once at each crossing of process, supply, temperature and passives that the locked corners miss, from `crossings/silgam_crossings.toml` (outside CI) |
 
-Both build what they need (the Icarus image of the trim logic under `build/rtl`). The tools
-used are ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Python 3 with
-numpy, scikit-rf and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs
-the Python packages and runs `make test` in a clean clone.
+`make test` and `make trim` build what they need (the Icarus image of the trim logic under
+`build/rtl`), and `make test` runs `make setup` first, so on a new machine these two commands
+do the whole set-up. The tools used are ngspice 45 with its Icarus co-simulation library,
+Icarus Verilog, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
+system packages, runs `make setup` and `make test` in a clean clone, and prints
+`signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`, the review of the plan is `doc/design_review.rst` and
 the design failures met so far are in `doc/failures.rst`.
