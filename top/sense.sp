@@ -1,20 +1,20 @@
-* output tap and reference divider that feed the detector pair
+* output tap and reference port that feed the detector pair
 
 .subckt sense_taps rf_out ref_in tap ref_tap vss
 
-* output tap, two cmim, so that its ratio is a cmim ratio
-xtap_top rf_out tap cap_cmim w=2.53u l=2.53u
-xtap_bottom tap vss cap_cmim w=4.19u l=4.19u
-xtap_return tap vss vss rppd w=0.5u l=20u
+* output tap
+xtap_top rf_out tap cap_cmim w=3.23u l=3.23u  ; 16 ff, about 14 db above the bottom leg and detector a
+xtap_bottom tap vss cap_cmim w=5.84u l=5.84u  ; 52 ff, so that detector a's input spread moves the ratio under 0.1 db at 1 sigma
+xtap_return tap vss vss rppd w=0.5u l=20u  ; 10 kohm dc return, under 1 % of the tap admittance
 
-* reference port: a capacitive divider of the same kind, and dc returns only
-* the port is not terminated in 50 ohm (review d1 asks for it)
-xref_top ref_in ref_tap cap_cmim w=4.15u l=4.15u
-xref_bottom ref_tap vss cap_cmim w=2.53u l=2.53u
-xref_return ref_in vss vss rppd w=0.5u l=20u
-xref_tap_return ref_tap vss vss rppd w=0.5u l=20u
+* reference port
+* the tone is read straight at the port, because the 50 ohm termination already sets the
+* reference level and a divider would only add the detector's spread back
+xref_term ref_in vss vss rppd w=10u l=1.87u  ; 55 ohm, which with the inductor and detector b losses makes 50 ohm
+xref_tune ref_in vss ind_q12 l=200p  ; resonates the pad, detector b and wiring at 60 ghz, and returns the port to dc
 
 * estimated wire loads
+rw_ref ref_in ref_tap 0.5
 cw_tap tap vss 3f
 cw_ref ref_tap vss 3f
 

@@ -1,0 +1,151 @@
+silgam detector balance against the tester's source match and pad capacitance at 60 GHz
+.include top/rf_chain.sp
+.include top/sense.sp
+.include top/silgam.sp
+xchip rf_in rf_out ref_in iref clk code4 code3 code2 code1 code0 zero high vdd vss silgam
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+iref iref 0 50u
+rref_source iref 0 1meg
+
+* one tone split to both ports
+* each source impedance is a resistor, an inductor and a capacitor in series, and the
+* inductor and capacitor are made negligible where the source is real
+vtone_in tone_in 0 dc 0 ac 1
+rs_in tone_in source_in_l 50
+ls_in source_in_l source_in_c 1e-15
+cs_in source_in_c rf_in 1e-9
+vtone_ref tone_ref 0 dc 0 ac 1
+rs_ref tone_ref source_ref_l 50
+ls_ref source_ref_l source_ref_c 1e-15
+cs_ref source_ref_c ref_in 1e-9
+rload rf_out 0 50
+
+* probe pads
+cpad_in rf_in 0 20f
+cpad_out rf_out 0 20f
+cpad_ref ref_in 0 20f
+
+* code 16, zero held
+vclock clk 0 0
+vzero zero_source 0 {vdd}
+rzero zero_source zero 1k
+vcode4 code_source4 0 {vdd}
+rcode4 code_source4 code4 1k
+rcode3 code3 0 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
+
+.control
+set num_threads=1
+save xchip.tap xchip.ref_tap rf_out
+let omega = 2*pi*60e9
+let gamma = 0.15
+
+* vectors made in an ac plot are lost with the next analysis, so each result is
+* carried back to the const plot through a string variable
+
+* nominal balance: the gain at which the detector inputs are equal, against the
+* incident wave of 0.5 that each 1 V source gives into 50 ohm
+ac lin 1 60e9 60e9
+let ratio = db(mag(v(xchip.tap))/mag(v(xchip.ref_tap)))
+let balance = db(2*mag(v(xchip.ref_tap))*mag(v(rf_out))/mag(v(xchip.tap)))
+let tap = db(mag(v(xchip.tap))/mag(v(rf_out)))
+let reference = db(2*mag(v(xchip.ref_tap)))
+echo "balance_db = $&balance"
+echo "tap_db = $&tap"
+echo "ref_db = $&reference"
+set result = "$&ratio"
+setplot const
+let nominal = $result
+
+* source match, |gamma| = 0.15 at four phases, first at rf_in (port 0), then at ref_in
+* the source voltage is scaled by |zs + 50|/100 so that the incident wave stays 0.5
+let match = vector(2)*0
+foreach port 0 1
+  foreach phase 0 90 180 270
+    let angle = $phase*pi/180
+    let den = 1 + gamma^2 - 2*gamma*cos(angle)
+    let rsource = 50*(1 - gamma^2)/den
+    let xsource = 100*gamma*sin(angle)/den
+    let scale = sqrt((rsource + 50)^2 + xsource^2)/100
+    let lsource = 1e-15 + (xsource gt 1e-6)*xsource/omega
+    let csource = 1e-9
+    if xsource lt -1e-6
+      let csource = -1/(omega*xsource)
+    end
+    let on_in = 1 - $port
+    let on_ref = $port
+    let value = 50 + on_in*(rsource - 50)
+    alter rs_in = $&value
+    let value = 50 + on_ref*(rsource - 50)
+    alter rs_ref = $&value
+    let value = on_in*lsource + on_ref*1e-15
+    alter ls_in = $&value
+    let value = on_ref*lsource + on_in*1e-15
+    alter ls_ref = $&value
+    let value = on_in*csource + on_ref*1e-9
+    alter cs_in = $&value
+    let value = on_ref*csource + on_in*1e-9
+    alter cs_ref = $&value
+    let gain_in = 1 + on_in*(scale - 1)
+    let gain_ref = 1 + on_ref*(scale - 1)
+    set gain_in_text = "$&gain_in"
+    set gain_ref_text = "$&gain_ref"
+    ac lin 1 60e9 60e9
+    let ratio = db($gain_in_text*mag(v(xchip.tap))/($gain_ref_text*mag(v(xchip.ref_tap))))
+    set result = "$&ratio"
+    setplot const
+    let shift = abs($result - nominal)
+    if shift gt match[$port]
+      let match[$port] = shift
+    end
+  end
+end
+alter rs_in = 50
+alter ls_in = 1e-15
+alter cs_in = 1e-9
+alter rs_ref = 50
+alter ls_ref = 1e-15
+alter cs_ref = 1e-9
+let worst = vecmax(match)
+let value = match[0]
+echo "match_in_db = $&value"
+let value = match[1]
+echo "match_ref_db = $&value"
+
+* 20 fF more at each pad
+let pad = vector(3)*0
+foreach index 0 1 2
+  let extra = vector(3)*0
+  let extra[$index] = 20e-15
+  let value = 20e-15 + extra[0]
+  alter cpad_in = $&value
+  let value = 20e-15 + extra[1]
+  alter cpad_ref = $&value
+  let value = 20e-15 + extra[2]
+  alter cpad_out = $&value
+  ac lin 1 60e9 60e9
+  let ratio = db(mag(v(xchip.tap))/mag(v(xchip.ref_tap)))
+  set result = "$&ratio"
+  setplot const
+  let pad[$index] = abs($result - nominal)
+end
+alter cpad_in = 20f
+alter cpad_ref = 20f
+alter cpad_out = 20f
+let value = pad[0]
+echo "pad_in_db = $&value"
+let value = pad[1]
+echo "pad_ref_db = $&value"
+let value = pad[2]
+echo "pad_out_db = $&value"
+if vecmax(pad) gt worst
+  let worst = vecmax(pad)
+end
+
+echo "ratio_shift_db = $&worst"
+.endc
+.end
