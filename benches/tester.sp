@@ -47,8 +47,8 @@ let gamma = 0.15
 * vectors made in an ac plot are lost with the next analysis, so each result is
 * carried back to the const plot through a string variable
 
-* nominal balance: the gain at which the detector inputs are equal, against the
-* incident wave of 0.5 that each 1 V source gives into 50 ohm
+* nominal balance, the gain at which both detector inputs are equal for the incident
+* wave of 0.5 that each 1 V source gives into 50 ohm
 ac lin 1 60e9 60e9
 let ratio = db(mag(v(xchip.tap))/mag(v(xchip.ref_tap)))
 let balance = db(2*mag(v(xchip.ref_tap))*mag(v(rf_out))/mag(v(xchip.tap)))

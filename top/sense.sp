@@ -3,13 +3,13 @@
 .subckt sense_taps rf_out ref_in tap ref_tap vss
 
 * output tap
-xtap_top rf_out tap cap_cmim w=3.23u l=3.23u  ; 16 ff, about 14 db above the bottom leg and detector a
-xtap_bottom tap vss cap_cmim w=5.84u l=5.84u  ; 52 ff, so that detector a's input spread moves the ratio under 0.1 db at 1 sigma
+xtap_top rf_out tap cap_cmim w=3.55u l=3.55u  ; 20 ff, 14.0 db below rf_out with the bottom leg and detector a
+xtap_bottom tap vss cap_cmim w=6.51u l=6.51u  ; 65 ff, so that detector a's input spread moves the ratio under 0.08 db at 1 sigma
 xtap_return tap vss vss rppd w=0.5u l=20u  ; 10 kohm dc return, under 1 % of the tap admittance
 
 * reference port
-* the tone is read straight at the port, because the 50 ohm termination already sets the
-* reference level and a divider would only add the detector's spread back
+* detector b reads the port directly, because the termination already sets the reference
+* level and a divider would bring back the spread of detector b's input capacitance
 xref_term ref_in vss vss rppd w=10u l=1.87u  ; 55 ohm, which with the inductor and detector b losses makes 50 ohm
 xref_tune ref_in vss ind_q12 l=200p  ; resonates the pad, detector b and wiring at 60 ghz, and returns the port to dc
 
