@@ -111,8 +111,63 @@ Stored zero that drifts under mismatch when hot
    100 ns of the end of the zero until the hold is mended, and the next attempt must stop
    the kick on the held nodes or hold them with a lower-leakage switch.
 
+   Attempt 2 put a third PMOS stage (72 uA tail, 16u/0.25u pair, 8.3 kohm rppd loads)
+   between the held nodes and ``a_out``/``b_out``, so the comparator's kick lands on
+   resistively driven outputs. The 0.834 dB drift at fast_hot went with it. A 2 us hold of
+   one fast_hot sample showed that the drift is not linear in time: the held difference steps
+   by about 0.1 mV within the first 0.5 us and then moves by under 6 uV up to 2 us, so the
+   old four-fold scaling of a 0.5 us run overstated it. The offset bench now counts the step
+   once and extends only the rate over the last 0.25 us to 2 us. hold_drift is 0.007,
+   0.018 and 0.017 dB at tt, slow_cold and fast_hot (offset bench, 10 samples, schematic),
+   and met.
+
+Offset after the held nodes
+   With the buffer of attempt 2 the offset row is -0.147 to +0.174 dB at tt and -0.109 to
+   +0.131 dB at slow_cold, but -0.235 to +0.277 dB at fast_hot (sigma 0.085 dB), against
+   0.2 dB (offset bench, 10 samples, schematic). In one fast_hot sample that read 0.209 dB,
+   the held difference at the design balance matched the nominal run within 0.02 mV while
+   the first decision went the other way, so more than 3 mV of offset sits in the buffer and
+   the comparator, which the zero does not cancel. A 12 kohm buffer load moved two samples
+   by under 0.03 dB and was not kept. This is attempt 2 of the offset row.
+
+Samples that sit below the nominal run
+   The kit's rppd mismatch model draws its number of standard deviations as
+   ``gauss(1, 1, ...)``, so its mean is one sigma, not zero, and every sample's resistors sit
+   one sigma off the nominal run. On the first cut at slow_cold this is worth 0.009 dB
+   (+0.0045 dB with the nominal libraries, -0.0045 dB with the mismatch libraries and no
+   draw). The rest of the 0.03 to 0.06 dB is taken to be the sampling error of a 10-sample
+   mean, because every corner draws the same fixed seeds; with the present design the shift
+   of the mean from the nominal run is -0.011 dB at slow_cold and +0.008 dB at fast_hot. No
+   run with another seed was made.
+
 Chain integration
 -----------------
+
+Unterminated reference port
+   The first cut read the reference through a cmim divider with rppd returns, about
+   15 - j195 ohm at the port. The tester bench gave a largest move of the detector balance of
+   1.55 dB at every corner (first-cut ``top/sense.sp``, schematic): 1.20 dB with a source of
+   ``|Γ| = 0.15`` at ``ref_in`` and 1.55 dB with 20 fF more pad there. The port is now 55 ohm of
+   rppd with a 200 pH ``ind_q12`` that tunes out the pad, detector B and wiring at 60 GHz, and
+   detector B reads the port directly. ``ref_in`` is 50.0 + j1.0 ohm, and the reference side
+   moves the balance by at most 0.05 dB with source match and 0.16 dB with pad.
+
+Detector input capacitance inside the tap
+   Each detector's input capacitance, whose HBT area the kit draws with 10 % sigma, sat
+   inside the bottom leg of a divider of about 50 fF. The tester bench's balance spread
+   (30 samples) was 0.178 dB sigma at tt with the first-cut sense path. With the reference
+   read at the terminated port and a 16 fF over 52 fF tap it was 0.089 dB, over the
+   0.083 dB row (attempt 1). A 20 fF over 65 fF tap brought it to 0.075 to 0.078 dB at the
+   three corners (attempt 2). The tap's load on ``rf_out`` rose from about 8 to 16 fF and
+   lowered S21 at code 16 by 0.155 dB.
+
+Tester's pad and source match at the RF ports
+   The tester bench's largest balance move is 0.54 to 0.63 dB against the 0.4 dB line of the
+   trim budget (tester bench, three corners, schematic). The reference port's share is at
+   most 0.16 dB. The rest is the chain's own ports: 20 fF more at ``rf_out`` moves it 0.54 to
+   0.63 dB, because the output node is capacitive (+j10.6 mS with pad and tap), and 20 fF
+   more at ``rf_in`` 0.35 to 0.45 dB and a source of ``|Γ| = 0.15`` there 0.19 to 0.25 dB,
+   against an S11 of -14.3 dB. This is attempt 1 of the tester_sensitivity row.
 
 Floating tap node
    The purely capacitive tap left the detector input without a DC path, and every operating

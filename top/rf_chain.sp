@@ -2,6 +2,7 @@
 
 * input match
 xlin b_in damp ind_q12 l=500p  ; shunt arm of the input match
+xlpad b_in vss ind_q12 l=333p  ; tunes out the probe pad and the input's own susceptance at 60 ghz, so the tester's pad moves the input little
 xrdin damp vss vss rppd w=5.5u l=1.07u  ; keeps s11 off the rim below the band
 xcdin damp vss cap_cmim w=8.11u l=8.11u
 xcin b_in in cap_cmim w=28.23u l=28.23u  ; dc block, large so that cap_wcs and cap_bcs barely move the match
