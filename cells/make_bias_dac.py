@@ -9,11 +9,20 @@ UNIT_FINGERS = 8
 UNIT_L = 1.0
 SWITCH_W_PER_UNIT = 4.0
 
-# output: fixed units (I0) and units per LSB (Iu)
-OUTPUTS = {1: {"offset": 11, "lsb": 0.45}, 2: {"offset": 44, "lsb": 1.0}}
+# output: gate line, fixed units (I0) and units per LSB (Iu)
+OUTPUTS = {1: {"line": "ptat", "offset": 11.55, "lsb": 0.52},
+           2: {"line": "bias", "offset": 43.28, "lsb": 1.261}}
 KEEP_ALIVE_UNITS = 2
 BIAS_UNITS = 100
 SINK_RATIO = 32
+
+# widlar cell that sets the ptat line, 400 ua at 27 c
+PTAT_UNITS = 25
+FEED_RATIO = 8
+DIODE_DEVICES = 10
+WIDLAR_DEVICES = 100
+WIDLAR_R_L = 2.29
+WIDLAR_R_W = 4.0
 
 
 def junctions(width, fingers):
@@ -29,14 +38,14 @@ def mos(kind, name, drain, gate, source, bulk, width, length, fingers, note=""):
     return line + (f" ; {note}" if note else "")
 
 
-def source(name, drain, units, note="", lsb_units=None):
+def source(name, drain, units, note="", lsb_units=None, gate="bias"):
     """A current source of `units` x 16 uA; bits of one output share the finger of their LSB."""
     if lsb_units is None:
         fingers = max(1, round(UNIT_FINGERS * units))
     else:
         fingers = max(1, round(UNIT_FINGERS * lsb_units)) * round(units / lsb_units)
     width = round(UNIT_FINGER_W * UNIT_FINGERS * units / fingers, 3) * fingers
-    return mos("pmos", name, drain, "bias", "vdd", "vdd", width, UNIT_L, fingers, note)
+    return mos("pmos", name, drain, gate, "vdd", "vdd", width, UNIT_L, fingers, note)
 
 
 def switch(name, drain, gate, tail, units):
@@ -58,6 +67,18 @@ def cell():
             "32 times the reference, so the gate line settles in about 3 ns after a code step kicks it"),
         source("bias", "bias", BIAS_UNITS, "diode at the unit density"),
         "",
+        "* ptat line for output 1",
+        mos("pmos", "feed", "widlar", "iref", "vdd", "vdd", 20 * FEED_RATIO, 4, 2 * FEED_RATIO,
+            "eight times the reference into the widlar diodes"),
+    ]
+    lines += [f"xreference{n} widlar widlar vss vss npn13G2 Nx=1" + (" ; separate devices average the area draws" if n == 0 else "")
+              for n in range(DIODE_DEVICES)]
+    lines += [f"xwidlar{n} ptat widlar emitter vss npn13G2 Nx=1" + (" ; ten times the diode area at the same current, so ln 10 of vt across xrptat" if n == 0 else "")
+              for n in range(WIDLAR_DEVICES)]
+    lines += [
+        f"xrptat emitter vss vss rppd w={WIDLAR_R_W:g}u l={WIDLAR_R_L:g}u ; low tc, so the line follows vt and stage 1 gains current when hot",
+        source("ptat", "ptat", PTAT_UNITS, "diode at the unit density", gate="ptat"),
+        "",
         "* switch drivers, strong pull-down and weak pull-up so each pair makes before it breaks",
     ]
     for bit in range(5):
@@ -69,25 +90,26 @@ def cell():
             mos("nmos", f"off{bit}n", f"dump{bit}", f"on{bit}", "vss", "vss", drive, 0.13, 1),
         ]
     for output, sizes in OUTPUTS.items():
-        offset, lsb = sizes["offset"], sizes["lsb"]
+        offset, lsb, gate = sizes["offset"], sizes["lsb"], sizes["line"]
         lines += ["", f"* output {output}",
                   source(f"offset{output}", f"tail{output}o", offset,
-                         f"{offset * UNIT_UA:g} ua of i0, weak to moderate inversion"),
+                         f"{offset * UNIT_UA:.4g} ua of i0 at 27 c, weak to moderate inversion", gate=gate),
                   switch(f"on{output}o", f"out{output}", "vss", f"tail{output}o", offset) +
                   " ; always on, matches the drop of the bit switches"]
         for bit in range(5):
             units = lsb * 2 ** bit
             lines += [
-                source(f"bit{output}_{bit}", f"tail{output}_{bit}", units, lsb_units=lsb),
+                source(f"bit{output}_{bit}", f"tail{output}_{bit}", units, lsb_units=lsb, gate=gate),
                 switch(f"on{output}_{bit}", f"out{output}", f"on{bit}", f"tail{output}_{bit}", units),
                 switch(f"off{output}_{bit}", f"sink{output}", f"dump{bit}", f"tail{output}_{bit}", units),
             ]
         lines += [
             source(f"keep{output}", f"sink{output}", KEEP_ALIVE_UNITS,
-                   "keeps the dump diode near the output voltage at code 31"),
+                   "keeps the dump diode near the output voltage at code 31", gate=gate),
             f"xdiode{output} sink{output} sink{output} vss vss npn13G2 Nx=2 ; holds the dumped tails near the output",
         ]
-    lines += ["", "* estimated wire loads", "cwire_bias bias vss 60f", "cwire_iref iref vss 20f",
+    lines += ["", "* estimated wire loads", "cwire_bias bias vss 60f", "cwire_ptat ptat vss 30f",
+              "cwire_widlar widlar vss 10f", "cwire_iref iref vss 20f",
               "cwire_out1 out1 vss 30f", "cwire_out2 out2 vss 30f",
               "cwire_sink1 sink1 vss 20f", "cwire_sink2 sink2 vss 20f"]
     lines += [f"cwire_on{bit} on{bit} vss 10f" for bit in range(5)]
