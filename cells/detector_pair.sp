@@ -5,7 +5,7 @@ xmref pref pref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xrref pref vss vss rppd w=0.5u l=110u ; about 9 ua at tt
 xmrep nbase pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.8p ad=0.8p ps=6.7u pd=6.7u ; two units, 18 ua
 xqrep nbase nbase rep_e vss npn13G2 Nx=1 ; smallest emitter, its area draw moves both detectors alike
-xrrep rep_e vss vss rppd w=2u l=42.5u ; 100 mv, so about 60 mv is left across each detector emitter resistor
+xrrep rep_e vss vss rppd w=2u l=55.5u ; 130 mv, so about 90 mv is left across each detector emitter resistor
 
 * start-up helper
 * the replica alone needs about 25 ns to charge both input capacitors, so a helper pulls nbase up
@@ -26,7 +26,7 @@ xccm vcm vss cap_cmim w=18u l=18u ; 0.5 pf against kickback while zero is high
 xcina a_in a_base cap_cmim w=16.3u l=16.3u ; 400 ff, large against the base so its area draw barely moves the divider
 xrba nbase a_base vss rppd w=0.5u l=7.6u ; 4 kohm, the input capacitor charges well within the zero
 xqa a_col a_base a_emit vss npn13G2 Nx=1 ; one smallest emitter, its area draw moves the tap's bottom leg least
-xrea a_emit vss vss rppd w=2u l=7.2u ; 0.96 kohm sets the current almost independently of the area
+xrea a_emit vss vss rppd w=2u l=11u ; 1.45 kohm, gm times re near 3, so the area draw barely moves the conversion gain
 xcea a_emit vss cap_cmim w=23u l=23u ; 0.8 pf grounds the emitter at 60 ghz and settles in 0.3 ns
 xrca vdd a_col vss rppd w=2u l=63.5u ; about 8.5 times the emitter resistor, wide for matching
 xccola a_col vss cap_cmim w=3.6u l=3.6u ; 20 ff takes the 60 ghz collector current
@@ -37,7 +37,7 @@ xc1a a_filt a_gate cap_cmim w=16.3u l=16.3u ; 400 ff against about 60 ff of prea
 xcinb b_in b_base cap_cmim w=16.3u l=16.3u ; as detector a
 xrbb nbase b_base vss rppd w=0.5u l=7.6u
 xqb b_col b_base b_emit vss npn13G2 Nx=1
-xreb b_emit vss vss rppd w=2u l=7.2u
+xreb b_emit vss vss rppd w=2u l=11u
 xceb b_emit vss cap_cmim w=23u l=23u
 xrcb vdd b_col vss rppd w=2u l=63.5u
 xccolb b_col vss cap_cmim w=3.6u l=3.6u
