@@ -26,9 +26,9 @@ xccm vcm vss cap_cmim w=18u l=18u ; 0.5 pf against kickback while zero is high
 xcina a_in a_base cap_cmim w=16.3u l=16.3u ; 400 ff, large against the base so its area draw barely moves the divider
 xrba nbase a_base vss rppd w=0.5u l=7.6u ; 4 kohm, the input capacitor charges well within the zero
 xqa a_col a_base a_emit vss npn13G2 Nx=1 ; one smallest emitter, its area draw moves the tap's bottom leg least
-xrea a_emit vss vss rppd w=2u l=11u ; 1.45 kohm, gm times re near 3, so the area draw barely moves the conversion gain
+xrea a_emit vss vss rppd w=2u l=11u ; 1.45 kohm, gm times this resistor near 3, so the area draw moves the conversion gain less
 xcea a_emit vss cap_cmim w=23u l=23u ; 0.8 pf grounds the emitter at 60 ghz and settles in 0.3 ns
-xrca vdd a_col vss rppd w=2u l=63.5u ; about 8.5 times the emitter resistor, wide for matching
+xrca vdd a_col vss rppd w=2u l=63.5u ; about 5.7 times the emitter resistor, wide for matching
 xccola a_col vss cap_cmim w=3.6u l=3.6u ; 20 ff takes the 60 ghz collector current
 xrfa a_col a_filt vss rppd w=1u l=7.5u ; 2 kohm with the coupling path filters the residual tone
 xc1a a_filt a_gate cap_cmim w=16.3u l=16.3u ; 400 ff against about 60 ff of preamplifier input
