@@ -130,6 +130,24 @@ Offset after the held nodes
    the comparator, which the zero does not cancel. A 12 kohm buffer load moved two samples
    by under 0.03 dB and was not kept. This is attempt 2 of the offset row.
 
+   Attempt 3 looked for the spread again. In the fast_hot samples the held difference at the
+   design balance has 6.6 mV sigma (about 0.072 dB) and follows the offset sample by sample,
+   while the residual of the zero with the tone off is only 0.3 to 1.0 mV, so the zero works
+   and the spread is in how the two detectors respond to the tone. An .ac of the sense
+   network with the detector pair (10 seeds at fast_hot) gives 0.04 dB sigma for the tap
+   ratio. The rest, about 0.06 dB, fits each detector's conversion gain, which the HBT's
+   area draw moves by about 1/(1 + gm RE)^2 of its V_BE shift, about 1.1 % a detector at
+   gm RE of 1.9. A separate deck of the buffer and comparator alone gives 1.7 mV sigma at the
+   held nodes (about 0.02 dB), and a larger buffer pair (32u/1u) made it worse for its lower
+   gain. The detector emitter resistors went from 0.96 to 1.45 kohm (gm RE about 2.7 at
+   85 C), which cut the spread before the hold from 0.072 to 0.060 dB but also the slope
+   at the held nodes from 92 to 67 mV/dB, so the offset row moved only from -0.331/+0.240
+   to -0.322/+0.222 dB at fast_hot (offset bench, 10 samples, schematic). The conversion
+   error falls with (1 + gm RE)^2 and the slope with (1 + gm RE) at a fixed collector
+   headroom, so this trade cannot close the row. The next attempt must take the HBT out of
+   the conversion gain, for example by reading each detector at its emitter with a current
+   source bias and more preamplifier gain.
+
 Samples that sit below the nominal run
    The kit's rppd mismatch model draws its number of standard deviations as
    ``gauss(1, 1, ...)``, so its mean is one sigma, not zero, and every sample's resistors sit
