@@ -5,7 +5,7 @@ Silgam is a two-stage 60 GHz amplifier on IHP SG13G2 whose gain is trimmed on ch
 14 dB. Both stages are common-emitter npn13G2 cores, each wrapped in a feedback capacitor and
 lumped base and collector inductors that bring it close to its maximum achievable gain,
 Gmax. A 5-bit current DAC sets the bias of both stages. A capacitive tap at the output and a
-capacitive divider at a reference port feed a matched pair of HBT detectors, and a StrongARM
+reference port terminated in 50 ohm feed a matched pair of HBT detectors, and a StrongARM
 comparator tells the successive-approximation logic whether the output is above the
 reference. After the search the code stays on its pins.
 
@@ -49,8 +49,7 @@ Pins
      - RF output, 50 ohm, DC blocked
    * - ``ref_in``
      - in
-     - reference port for the trim; a capacitive load with a DC return, not a 50 ohm
-       termination
+     - reference port for the trim, 50 ohm (rppd) with the probe pad tuned out at 60 GHz
    * - ``iref``
      - in
      - bias reference current
@@ -81,12 +80,11 @@ The tester runs these steps at the temperature and supply of use.
 #. Apply the 250 MHz clock and release ``rst_n`` after at least one clock cycle. The logic sets the code
    to 0 and holds ``zero`` high for 12 cycles, while the detector pair stores its offsets.
 #. Wait until ``zero`` is low (48 ns after the release). The tone must still be off.
-#. Apply the -20 dBm 60 GHz tone to ``rf_in`` and ``ref_in`` together, each through 50 ohm.
-   The stored zero is meant to hold for 2 us. The offset bench simulates 0.5 us of hold and
-   scales the drift by four, and at 3 sigma of 10 samples it gives 0.014 dB at tt but
-   0.060 dB at slow_cold and 0.83 dB at fast_hot against 0.05 dB. Until the hold is mended,
-   the tone and ``start`` should follow within 100 ns, over which the same figures scale to
-   0.04 dB at fast_hot.
+#. Apply the -20 dBm 60 GHz tone to ``rf_in`` and ``ref_in`` together, each through 50 ohm
+   with a source reflection of at most 0.15 and a probe pad of about 20 fF at each port. The
+   stored zero holds for 2 us from the end of the zero to the end of the search (offset
+   bench, hold_drift at most 0.018 dB at 3 sigma of 10 samples at the three corners,
+   schematic).
 #. Raise ``start`` at least 1 ns after the tone and keep it high. The search runs MSB first,
    two clock cycles a bit, and ``done`` rises 11 clock cycles after the first rising edge
    that sees ``start``.

@@ -19,7 +19,7 @@ rf_in --[match]--[stage1_core]--[interstage]--[stage2_core]--[match]--+---------
                       |                            |                  |
      iref ----[bias_dac: out1, out2] <-- code[4:0]               detector A --+
                                             ^                                 +--[comparator]--> high
-ref_in --[divider (two cmim)]---------------|------------------> detector B --+       ^ clk
+ref_in --[50 ohm rppd, pad tuned]-----------|------------------> detector B --+       ^ clk
                                             |                                        |
                                             |       zero -> detector_pair            |
                                    [silgam_trim: clk rst_n start high -> code[4:0] zero done]
