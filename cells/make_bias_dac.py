@@ -9,19 +9,20 @@ UNIT_FINGERS = 8
 UNIT_L = 1.0
 SWITCH_W_PER_UNIT = 4.0
 
-# output: gate line, fixed units (I0) and units per LSB (Iu)
-OUTPUTS = {1: {"line": "ptat", "offset": 11.55, "lsb": 0.52},
-           2: {"line": "bias", "offset": 43.28, "lsb": 1.261}}
+# output: units of I0 on each gate line, and units per LSB (Iu) on the fixed line
+OUTPUTS = {1: {"offset": {"bias": 3.85, "ptat": 7.36}, "lsb": 0.46},
+           2: {"offset": {"bias": 38.16, "ptat": 4.52}, "lsb": 1.586}}
 KEEP_ALIVE_UNITS = 2
 BIAS_UNITS = 100
 SINK_RATIO = 32
 
 # widlar cell that sets the ptat line, 400 ua at 27 c
 PTAT_UNITS = 25
-FEED_RATIO = 8
-DIODE_DEVICES = 10
-WIDLAR_DEVICES = 100
-WIDLAR_R_L = 2.29
+FEED_RATIO = 16
+DIODE_DEVICES = 16
+WIDLAR_DEVICES = 16
+WIDLAR_NX = 10
+WIDLAR_R_L = 2.98
 WIDLAR_R_W = 4.0
 
 
@@ -69,11 +70,11 @@ def cell():
         "",
         "* ptat line for output 1",
         mos("pmos", "feed", "widlar", "iref", "vdd", "vdd", 20 * FEED_RATIO, 4, 2 * FEED_RATIO,
-            "eight times the reference into the widlar diodes"),
+            "twice the ptat current, so the density ratio is 20 with nx=10"),
     ]
     lines += [f"xreference{n} widlar widlar vss vss npn13G2 Nx=1" + (" ; separate devices average the area draws" if n == 0 else "")
               for n in range(DIODE_DEVICES)]
-    lines += [f"xwidlar{n} ptat widlar emitter vss npn13G2 Nx=1" + (" ; ten times the diode area at the same current, so ln 10 of vt across xrptat" if n == 0 else "")
+    lines += [f"xwidlar{n} ptat widlar emitter vss npn13G2 Nx={WIDLAR_NX}" + (" ; ten times the diode area at half its current, so ln 20 of vt across xrptat" if n == 0 else "")
               for n in range(WIDLAR_DEVICES)]
     lines += [
         f"xrptat emitter vss vss rppd w={WIDLAR_R_W:g}u l={WIDLAR_R_L:g}u ; low tc, so the line follows vt and stage 1 gains current when hot",
@@ -90,22 +91,24 @@ def cell():
             mos("nmos", f"off{bit}n", f"dump{bit}", f"on{bit}", "vss", "vss", drive, 0.13, 1),
         ]
     for output, sizes in OUTPUTS.items():
-        offset, lsb, gate = sizes["offset"], sizes["lsb"], sizes["line"]
-        lines += ["", f"* output {output}",
-                  source(f"offset{output}", f"tail{output}o", offset,
-                         f"{offset * UNIT_UA:.4g} ua of i0 at 27 c, weak to moderate inversion", gate=gate),
-                  switch(f"on{output}o", f"out{output}", "vss", f"tail{output}o", offset) +
+        offsets, lsb = sizes["offset"], sizes["lsb"]
+        offset = sum(offsets.values())
+        lines += ["", f"* output {output}"]
+        lines += [source(f"offset{output}_{line}", f"tail{output}o", units,
+                         f"{units * UNIT_UA:.4g} ua of i0 at 27 c from the {line} line", gate=line)
+                  for line, units in offsets.items()]
+        lines += [switch(f"on{output}o", f"out{output}", "vss", f"tail{output}o", offset) +
                   " ; always on, matches the drop of the bit switches"]
         for bit in range(5):
             units = lsb * 2 ** bit
             lines += [
-                source(f"bit{output}_{bit}", f"tail{output}_{bit}", units, lsb_units=lsb, gate=gate),
+                source(f"bit{output}_{bit}", f"tail{output}_{bit}", units, lsb_units=lsb),
                 switch(f"on{output}_{bit}", f"out{output}", f"on{bit}", f"tail{output}_{bit}", units),
                 switch(f"off{output}_{bit}", f"sink{output}", f"dump{bit}", f"tail{output}_{bit}", units),
             ]
         lines += [
             source(f"keep{output}", f"sink{output}", KEEP_ALIVE_UNITS,
-                   "keeps the dump diode near the output voltage at code 31", gate=gate),
+                   "keeps the dump diode near the output voltage at code 31"),
             f"xdiode{output} sink{output} sink{output} vss vss npn13G2 Nx=2 ; holds the dumped tails near the output",
         ]
     lines += ["", "* estimated wire loads", "cwire_bias bias vss 60f", "cwire_ptat ptat vss 30f",
