@@ -18,11 +18,11 @@ SINK_RATIO = 32
 
 # widlar cell that sets the ptat line, 400 ua at 27 c
 PTAT_UNITS = 25
-FEED_RATIO = 16
-DIODE_DEVICES = 16
-WIDLAR_DEVICES = 16
+FEED_RATIO = 24
+DIODE_DEVICES = 12
+WIDLAR_DEVICES = 12
 WIDLAR_NX = 10
-WIDLAR_R_L = 2.98
+WIDLAR_R_L = 3.43
 WIDLAR_R_W = 4.0
 
 
@@ -68,16 +68,16 @@ def cell():
             "32 times the reference, so the gate line settles in about 3 ns after a code step kicks it"),
         source("bias", "bias", BIAS_UNITS, "diode at the unit density"),
         "",
-        "* ptat line for output 1",
+        "* ptat line",
         mos("pmos", "feed", "widlar", "iref", "vdd", "vdd", 20 * FEED_RATIO, 4, 2 * FEED_RATIO,
-            "twice the ptat current, so the density ratio is 20 with nx=10"),
+            "three times the ptat current, so the density ratio is 30 with nx=10"),
     ]
     lines += [f"xreference{n} widlar widlar vss vss npn13G2 Nx=1" + (" ; separate devices average the area draws" if n == 0 else "")
               for n in range(DIODE_DEVICES)]
-    lines += [f"xwidlar{n} ptat widlar emitter vss npn13G2 Nx={WIDLAR_NX}" + (" ; ten times the diode area at half its current, so ln 20 of vt across xrptat" if n == 0 else "")
+    lines += [f"xwidlar{n} ptat widlar emitter vss npn13G2 Nx={WIDLAR_NX}" + (" ; ten times the diode area at a third of its current, so ln 30 of vt across xrptat" if n == 0 else "")
               for n in range(WIDLAR_DEVICES)]
     lines += [
-        f"xrptat emitter vss vss rppd w={WIDLAR_R_W:g}u l={WIDLAR_R_L:g}u ; low tc, so the line follows vt and stage 1 gains current when hot",
+        f"xrptat emitter vss vss rppd w={WIDLAR_R_W:g}u l={WIDLAR_R_L:g}u ; low tc, so the line follows vt and both offsets gain current when hot",
         source("ptat", "ptat", PTAT_UNITS, "diode at the unit density", gate="ptat"),
         "",
         "* switch drivers, strong pull-down and weak pull-up so each pair makes before it breaks",
