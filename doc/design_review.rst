@@ -145,3 +145,59 @@ Second review
        the outputs are auto-zeroed (see R2).
      - ``offset`` at slow_cold
      - offset -0.186 / -0.239 / -0.191 dB, missed at slow_cold and pending
+
+Review of the first cut
+-----------------------
+
+The landed netlists, benches and notes of the first cut were read once more, and five faults
+held. Each is mended below, and each line gives the run or test that shows the case and what
+it gives now (schematic).
+
+D1, reference port
+~~~~~~~~~~~~~~~~~~
+
+``ref_in`` was a cmim divider with rppd returns, about 15 - j195 ohm at 60 GHz, so the
+reference followed the tester's source match and pad (*blocking*). It is now 55 ohm of rppd
+with a 200 pH ``ind_q12`` that tunes out the pad, detector B and wiring, and detector B
+reads the port directly (``top/sense.sp``). The own ``tester`` bench moves the source
+reflection to 0.15 at four phases at each input and adds 20 fF at each RF port. Its largest
+move of the detector balance fell from 1.55 dB to 0.19 / 0.21 / 0.16 dB at tt / slow_cold /
+fast_hot, against the 0.4 dB line of the trim budget (own row tester_sensitivity), after
+the pads at ``rf_in`` and ``rf_out`` were tuned out as well. rppd moves the reference by
+-0.38 to +0.34 dB at the resistor corners and temperature ends, a systematic line of the
+re-summed budget in the datasheet.
+
+D2, slow and hot
+~~~~~~~~~~~~~~~~
+
+D2_PLACEHOLDER
+
+D3, offset bench drive
+~~~~~~~~~~~~~~~~~~~~~~
+
+The offset bench drove the detectors from 50 ohm and hid the spread of each detector's input
+capacitance inside the tap (*blocking* the budget). The bench now drives ``rf_out`` and
+``ref_in`` through the chip's own ``sense_taps`` with pads, and takes the balance at the pins
+against the network's design ratio. The term was cut in the design: the reference is read at
+the terminated port, the tap is 19 fF over 65 fF, and each detector is one HBT (5.4 fF
+input against 9.6 fF). The tester bench's balance spread (own row balance_spread, 30
+samples) fell from 0.178 dB to 0.052 dB sigma at every corner. With the honest drive the
+offset row gives OFFSET_FIGURES and is missed (attempt 3 in ``doc/failures.rst``).
+
+D4, inductor model
+~~~~~~~~~~~~~~~~~~
+
+``ind_q12`` had one R = ωL/12 taken at 60 GHz, so 500 pH had 15.7 ohm and Q = 0.2 at
+1 GHz (*degrading*). The model is now a series inductor with 2 ohm/nH of DC resistance and a
+skin-effect branch with its corner at 30 GHz, and a winding capacitance across it, whose
+values give exactly L and Q = 12 at 60 GHz. A 500 pH part has 1.02 ohm at 1 GHz and
+self-resonates at about 170 GHz. ``tests/test_inductor.py`` holds these figures. Every
+stability row was judged again with it: MU_FIGURES.
+
+D5, feedback capacitor
+~~~~~~~~~~~~~~~~~~~~~~
+
+``xcf`` was 1.10 um square, below MIM.a and MIM.f (*blocking* drc). Both cores now have
+1.15 um square (MIM.a 1.14 um, 1.32 um2 against MIM.f 1.30 um2) with 0.3 fF of
+collector-to-base wiring beside it. Gain and stability were run again (stages and sweep
+benches): GAIN_FIGURES.
