@@ -233,6 +233,44 @@ Gain law that cannot meet range and step together
    law's shape, is what limits the row, so the next attempt must make the current range
    itself depend on the corner. The design keeps attempt 1's law.
 
+   Attempt 3 made the current range depend on the corner. Stage 1's output copies a PTAT
+   gate line set by a Widlar cell from the reference (ln 10 of VT over an rppd), so stage
+   1's current rises when hot, at about T^0.7. The offsets and LSBs came from a table of gain
+   against both stage currents at tt, slow_cold, slow at 85 C, fast_hot and fast at -20 C,
+   which reproduced the sweep within 0.05 dB once the DAC's own output error was included.
+   The range became 6.22 / 6.20 / 6.40 dB at tt / slow_cold / fast_hot with the largest step
+   at most 0.485 dB (sweep bench, schematic), and the row is met. The second round split
+   each output's I0 between the fixed and the PTAT line and took every LSB from the fixed
+   line (below), which keeps 6.19 / 6.12 / 6.42 dB with steps of at most 0.465 dB.
+
+Widlar cell that set the code 0 spread
+   With 2, then 4, diode HBTs and 40 Widlar HBTs, the code 0 sigma at fast_hot rose from
+   0.37 to 0.50 dB and code0_gain reached 13.03 dB against 13 (ends bench, 10 samples). With
+   the mismatch of those HBTs alone switched off the sigma fell back to 0.34 dB. The kit
+   draws each instance's area with 10 % sigma whatever its size, so the spread of the PTAT
+   current goes as sqrt(0.01/n1 + 0.01/n2)/ln N with n1 diode and n2 Widlar instances at a
+   density ratio N. 10 and 100 separate Nx=1 instances met the row, but made the trim run
+   take about 500 CPU-s (below). The cell now has 12 Nx=1 diodes at 1.2 mA and 12 Nx=10
+   Widlar devices at 400 uA, a density ratio of 30 and 1.2 % spread, and code 0 sigma is
+   0.33 / 0.32 / 0.35 dB.
+
+Gain at code 31 short at slow corners
+   code31_gain at slow_cold (own row, mean less 3 sigma) was 15.09 dB on the first cut, fell
+   to 14.51 dB with the realistic inductor, the legal feedback capacitors, the pads and the
+   larger tap, and to 14.03 dB with attempt 3 of the DAC law, which moved current from the
+   cold corners to the hot ones. A search over laws on the gain table (differential
+   evolution, range at least 6.15 dB and step at most 0.465 dB) gave at best 14.27 dB nominal
+   with one gate line per output, and 14.85 dB with each I0 split between the fixed and the
+   PTAT line and every LSB on the fixed line, which is the law now (14.65 dB at 3 sigma, ends
+   bench). A CTAT line added nothing. At slow_cold the chain's gain flattens near 15.9 dB, so
+   a linear DAC whose top reaches 15.4 dB makes its first step larger than 0.5 dB there. The
+   law moves about 0.15 dB of this row for every 0.26 dB of code16_gain_cold_fast, which is
+   now 17.81 dB against 17 and was given the lower priority, because the peak V_CE that it
+   guards is met directly (vce_peak_cold_fast). At slow and 85 C the chain peaks near
+   13.4 dB whatever the current, so code31_gain_hot_slow (12.50 dB) needs more stage gain,
+   not a law. Larger base bypass capacitors gave about 0.85 dB a stage there but took the
+   stage mu at fast and -20 C to 0.88 and 0.80.
+
 Gain still moving at the decision
    The trim bench left 0.19 dB of gain error at the decision that follows the code step 16
    to 8 (tt), against 0.1 dB. Stepping the chain and reading the tone every nanosecond for
@@ -263,3 +301,9 @@ Closed-loop trim run over its time budget
    ``xtrtol=7``. At tt the closed-loop deck then took 146 s against 300 s, chose the same
    code and read the tone 0.02 dB apart, and its settling decks (26 s) run only in the
    nominal runs, because the settle row judges no mismatch sample.
+
+   The Widlar cell of the DAC law's attempt 3 then added 110 HBTs, which are evaluated at
+   every time step too: a 7 ns deck of the chip took 43.2 s against 19.4 s, and a trim run
+   about 500 s. With 24 Widlar instances the same deck takes 23.9 s (``selft=0`` on them
+   saved nothing). At trtol 7 a reltol of 3e-4 chose the same code as 2e-4 at tt and read
+   the tone within 0.01 dB, in 18 % less time, and the trim decks now use it.
