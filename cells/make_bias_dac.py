@@ -12,6 +12,8 @@ SWITCH_W_PER_UNIT = 4.0
 # output: units of I0 on each gate line, and units per LSB (Iu) on the fixed line
 OUTPUTS = {1: {"offset": {"bias": 3.85, "ptat": 7.36}, "lsb": 0.46},
            2: {"offset": {"bias": 38.16, "ptat": 4.52}, "lsb": 1.586}}
+# the law is steepest at code 0, so bit 0 is drawn 2 % short to even its step with the next
+FIRST_BIT_WEIGHT = 0.98
 KEEP_ALIVE_UNITS = 2
 BIAS_UNITS = 100
 SINK_RATIO = 32
@@ -100,7 +102,7 @@ def cell():
         lines += [switch(f"on{output}o", f"out{output}", "vss", f"tail{output}o", offset) +
                   " ; always on, matches the drop of the bit switches"]
         for bit in range(5):
-            units = lsb * 2 ** bit
+            units = lsb * 2 ** bit * (FIRST_BIT_WEIGHT if bit == 0 else 1)
             lines += [
                 source(f"bit{output}_{bit}", f"tail{output}_{bit}", units, lsb_units=lsb),
                 switch(f"on{output}_{bit}", f"out{output}", f"on{bit}", f"tail{output}_{bit}", units),
