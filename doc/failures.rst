@@ -285,6 +285,23 @@ Gain still moving at the decision
    the decision still carries part of the previous code's heating (attempt 1 of the
    settle row; the figure is in the pending list).
 
+   Attempt 2 first found which stage carries the tail: with only one stage's bias stepped at
+   tt (the other held at code 16 from a second DAC), stage 1 gave 0.156 dB and stage 2
+   0.035 dB. Stage 1's RF devices sit 10.0 K above the die at code 16 and 6.5 K at code 8,
+   its mirror devices 1.3 and 1.1 K, and heating the mirror alike would take about 0.3 mW
+   more per mirror device, which the DAC's current cannot give. Stage 1's base is now fed
+   through a 2.2 kohm rppd ballast bypassed by two 8 pF MIMs (each near MIM.g), which hold
+   the old drop across a code step, so the base overshoots by about what the heating lags at
+   6 ns. A third mirror device, a longer ``xre`` and a longer ``xrm`` keep the gain law near
+   the old one. Settle is 0.009 dB at tt from the trim bench and 0.044 and 0.017 dB at
+   fast_hot and slow_cold from decks built by the bench's own ``settle_deck`` at those
+   corners (schematic). Two failed cuts came first: a 2.2 pF bypass made the tail worse
+   (0.241 dB at tt), because the input match's DC-block capacitance at the base outweighed
+   it, and a 3.35 kohm ballast with the two-device mirror met the row but flattened the law
+   to a 5.57 dB range. The bend that the ballast puts into stage 1's law took the largest
+   step to 0.501 dB at slow_cold, and bit 0 of the DAC is now drawn 2 % short to bring the
+   steps to at most 0.492 dB.
+
 Closed-loop trim run over its time budget
    One closed-loop trim run (the search, the two settling decks and the S-parameters)
    takes about 5 minutes of CPU time on one core against a 3 minute budget: the 23 trim runs
