@@ -33,7 +33,7 @@ plots: setup
 # value fails the target; offset takes two mismatch samples because its rows judge nothing else
 crossings: rtl
 	mkdir -p build/crossings
-	signoff sim crossings/silgam_crossings.toml stages sweep ends startup noise trim \
+	signoff sim crossings/silgam_crossings.toml stages sweep ends startup noise tester trim \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings/blocks > build/crossings/blocks.log; \
 		status=$$?; cat build/crossings/blocks.log; [ $$status -le 1 ]
 	! grep -q 'not measured' build/crossings/blocks.log

@@ -97,8 +97,10 @@ Performance
 
 The figures below are from the schematic at the three sign-off corners (tt: 1.2 V, 27 C;
 slow_cold: 1.08 V, -20 C, slow devices and passives; fast_hot: 1.32 V, 85 C, fast devices and
-passives), each from ``signoff sim signoff/silgam.toml BENCH --corner CORNER``. Limits are
-the specification's, and the project's own rows are marked.
+passives). They come from one run of ``signoff sim signoff/silgam.toml trim ends stages noise
+startup tester sweep --corner tt,slow_cold,fast_hot`` and one of the offset bench at the same
+corners with 10 samples, on the design as it stands in this revision. Limits are the
+specification's, and the project's own rows are marked.
 
 .. list-table::
    :header-rows: 1
@@ -113,26 +115,26 @@ the specification's, and the project's own rows are marked.
    * - Tone gain after trim
      - -20 dBm at 60 GHz
      - 12.5 to 15.5 dB
-     - 14.05
-     - 14.10
-     - 14.00
+     - 14.02
+     - 14.24
+     - 13.65
      - trim
    * - S21 at 60 GHz at the trimmed code
      - 5 mismatch samples
      - 12.5 to 15.5 dB
-     - 13.99 to 14.53
-     - 14.05 to 14.55
-     - 14.00 to 14.50
+     - 13.91 to 14.06
+     - 14.09 to 14.37
+     - 13.55 to 13.94
      - trim
    * - Trimmed code
      - nominal devices
-     -
-     - 11
-     - 19
-     - 9
+     - 
+     - 12
+     - 24
+     - 7
      - trim
    * - Search length
-     - clock cycles from ``start`` to ``done``
+     - clock cycles from ``start`` to ``done``, 5 samples
      - at most 16
      - 11
      - 11
@@ -141,86 +143,261 @@ the specification's, and the project's own rows are marked.
    * - S11
      - 57 to 64 GHz, trimmed code
      - at most -7 dB
-     - -17.7
-     - -11.9
-     - -15.2
+     - -15.5
+     - -10.6
+     - -17.0
      - trim
    * - DC power
      - trimmed code, from the transient
      - at most 32 mW at tt
-     - 15.5
-     - 13.9
-     - 17.9
+     - 19.3
+     - 18.3
+     - 21.1
      - trim
    * - Peak V_CE
      - 1.32 V supply, over the whole search
      - at most 1.55 V
-     - 1.379
-     - 1.378
-     - 1.372
+     - 1.396
+     - 1.393
+     - 1.397
+     - trim
+   * - Gain error at the decision (own row)
+     - code step 16 to 8
+     - at most 0.1 dB
+     - 0.002
+     - 0.028
+     - 0.077
      - trim
    * - Gain range over the 32 codes
      - S21 at 60 GHz before trim
      - at least 6 dB
-     - 5.64
-     - 4.80
-     - 6.88
+     - 6.24
+     - 6.15
+     - 6.53
      - sweep
    * - Largest and smallest gain step
      - S21 at 60 GHz before trim
      - 0 to 0.5 dB
-     - 0.069 to 0.397
-     - 0.062 to 0.340
-     - 0.083 to 0.465
+     - 0.061 to 0.485
+     - 0.061 to 0.492
+     - 0.060 to 0.488
      - sweep
    * - Least Rollett k and mu
      - 1 to 200 GHz, every code
      - above 1
-     - 3.31, 1.079
-     - 3.19, 1.091
-     - 3.26, 1.067
+     - 3.81, 1.022
+     - 3.55, 1.022
+     - 3.86, 1.022
      - sweep
+   * - Least mu of stage 1 and stage 2 alone
+     - codes 0 and 31
+     - above 1
+     - 1.021, 1.056
+     - 1.024, 1.064
+     - 1.018, 1.048
+     - stages
+   * - S21 at code 0 (own row)
+     - mean plus 3 sigma, 10 samples
+     - at most 13 dB
+     - 10.89
+     - 9.47
+     - 11.75
+     - ends
+   * - S21 at code 31 (own row)
+     - mean less 3 sigma, 10 samples
+     - at least 15 dB
+     - 16.17
+     - 14.71 (missed)
+     - 17.26
+     - ends
    * - Noise figure
      - 60 GHz, .noise estimate
-     - at most 7 dB (stretch)
-     - 6.24
-     - 6.35
-     - 6.33
+     - at most 7 dB
+     - 6.44
+     - 6.57
+     - 6.50
      - noise
    * - Bias error at 1 us after power-up
      - supply and ``iref`` ramped in 100 ns
      - at most 2 %
-     - 3.4e-5
-     - 7.5e-5
-     - 3.9e-4
+     - 0.058
+     - 0.063
+     - 0.117
      - startup
-   * - Detector and comparator offset (own row)
-     - after zero, 3 sigma of 10 samples
+   * - Detector balance against the tester (own row)
+     - source reflection 0.15 or 20 fF more pad at any port
+     - at most 0.4 dB
+     - 0.19
+     - 0.24
+     - 0.15
+     - tester
+   * - Spread of the detector balance (own row)
+     - sigma of 30 samples
+     - at most 0.083 dB
+     - 0.054
+     - 0.055
+     - 0.054
+     - tester
+   * - Detector, tap and comparator offset (own row)
+     - mean -/+ 3 sigma of 10 samples
      - -0.2 to 0.2 dB
-     - -0.186
-     - -0.239
-     - -0.191
+     - -0.263 / +0.259 (missed)
+     - -0.219 / +0.275 (missed)
+     - -0.316 / +0.243 (missed)
      - offset
    * - Drift of the stored zero (own row)
      - over 2 us, mean plus 3 sigma of 10 samples
      - at most 0.05 dB
-     - 0.014
-     - 0.060
-     - 0.834
+     - 0.007
+     - 0.006
+     - 0.006
      - offset
-   * - Gain error at the decision (own row)
-     - code step 16 to 8
-     - at most 0.1 dB
-     - 0.149
-     - 0.112
-     - 0.210
-     - trim
 
-At the crossings that the corners miss, the tone gain after trim is 14.06 dB with fast devices
-at -20 C (peak V_CE 1.465 V) and 12.80 dB with slow devices at 85 C, where the search ends
-at code 31. The gain range and the gain-error rows are not met yet, the offset row is missed at
-slow_cold and the hold drift at slow_cold and fast_hot; they are listed with their figures in
-``signoff/pending``.
+At the crossings that ``at`` reaches on the locked corners (same run), fast devices at
+-20 C trim to 13.34 dB at code 2 with a peak V_CE of 1.477 V, S21 at code 16 of 17.86 dB
+against the own row's 17 dB (missed), and a gain error at the decision of 0.265 dB (own row
+settle_cold_fast, missed). Slow devices at 85 C end the search at code 31 with 12.46 to
+12.59 dB over 5 samples (own row function_hot_slow, two samples below 12.5 dB, missed), and
+S21 at code 31 is 12.39 dB at 3 sigma there (own row code31_gain_hot_slow, missed). At 1.32 V
+the search ends at 13.93 dB (code 10) at tt and 14.18 dB (code 17) at slow_cold. The
+compression, tone gain less S21 at the same code, is 0.13 to 0.18 dB. Every unmet row is
+listed with its figure and its attempts in ``signoff/pending`` and ``doc/failures.rst``.
+
+Trim budget
+-----------
+
+The trim lands within the window when the terms below, systematic ones added and random ones
+at 3 sigma, stay inside 1.5 dB of 14 dB. Each line gives its allotment and what its run
+gives on the schematic at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Kind
+     - Allotted, dB
+     - Now, dB
+     - Run
+   * - Quantisation, one-sided search
+     - systematic
+     - 0.25
+     - 0.25 (half of the largest step, 0.49)
+     - sweep (dac_step)
+   * - Reference termination (rppd), tap cmim and detector inputs at their corners
+     - systematic
+     - 0.34
+     - balance 14.02 / 14.30 / 13.71
+     - tester (balance_db, nominal)
+   * - Compression against the .sp S21
+     - systematic
+     - 0.1
+     - 0.13 to 0.18
+     - trim (gain_db less s21_db)
+   * - Settling left at the decision
+     - systematic
+     - 0.1
+     - 0.002 / 0.028 / 0.077
+     - trim (settle)
+   * - Tester's source match (0.15) and 20 fF more pad at any port
+     - systematic
+     - 0.4
+     - 0.19 / 0.24 / 0.15
+     - tester (tester_sensitivity)
+   * - Detectors, tap ratio and comparator after the zero, 3 sigma
+     - random
+     - 0.2
+     - 0.26 / 0.28 / 0.32
+     - offset (offset)
+   * - Sum
+     -
+     - 1.39
+     - 1.23 at slow_cold and at fast_hot
+     -
+
+The offset bench drives the detectors through the chip's own tap and reference port, so its
+line holds the tap and port ratio spread too (the tester bench alone gives 0.054 dB sigma for
+it), and the 0.2 dB allotment is not met yet.
+
+Crossings
+---------
+
+The block benches were run once at six crossings of process, supply, temperature and
+passives that the locked corners miss, from ``make crossings`` (configuration
+``crossings/silgam_crossings.toml``, outside CI, schematic, nominal devices, and two
+mismatch samples for the offset bench). Each crossing also ran at -20 C and at 1.32 V where
+an own row asks for it. The trim, sweep, stages, noise and tester figures come from one
+``signoff sim`` run of those benches at all six crossings, and the offset figures from one
+of the offset bench, on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trim, dB (code)
+     - Range, largest step, dB
+     - Least stage mu (at -20 C)
+     - NF, dB
+     - Settle, dB
+     - Tester, dB
+     - Offset, dB (3 sigma of 2 samples)
+   * - ss, 1.32 V, -20 C, wcs passives
+     - 14.18 (17)
+     - 5.59, 0.462
+     - 1.024
+     - 6.51
+     - 0.055
+     - 0.25
+     - 0.04 to 0.12
+   * - ff, 1.08 V, 85 C, bcs passives
+     - 13.70 (10)
+     - 6.95, 0.500
+     - 1.018 (1.015)
+     - 6.55
+     - 0.079
+     - 0.15
+     - -0.06 to 0.09
+   * - ss, 1.08 V, -20 C, bcs passives
+     - 12.29 (31)
+     - 6.29, 0.451
+     - 1.015
+     - 7.67
+     - 0.033
+     - 0.13
+     - 0.07 to 0.11
+   * - ff, 1.32 V, 85 C, wcs passives
+     - 13.99 (0); 15.46 (0) at -20 C
+     - 5.77, 0.529
+     - 1.008 (0.929)
+     - 5.52
+     - 0.037
+     - 0.29
+     - -0.04 to 0.00
+   * - tt, 1.2 V, 27 C, bcs res, wcs cap
+     - 13.57 (11)
+     - 6.50, 0.480
+     - 1.023 (1.021)
+     - 6.47
+     - 0.043
+     - 0.24
+     - 0.02 to 0.10
+   * - tt, 1.2 V, 27 C, wcs res, bcs cap
+     - 14.42 (15)
+     - 5.93, 0.484
+     - 1.019 (1.017)
+     - 6.50
+     - 0.052
+     - 0.18
+     - 0.02 to 0.02
+
+The crossings find five faults, which are not mended yet and stand in ``signoff/pending``.
+Slow devices with a high supply lose range (5.59 dB), and fast devices with a low supply
+have a first step of 0.5001 dB; both are own rows now (dac_range_cold_high and
+dac_step_hot_low). Fast devices with slow passives end the search at code 0, their stages
+alone have mu of 0.948 and 0.929 at -20 C (the whole chain keeps 1.022), and the range
+and step miss there. Slow devices with fast passives end the search at code 31 with
+12.29 dB, and their noise figure is 7.67 dB. Resistors and capacitors at opposite corners
+leave 5.93 dB of range. The search took 11 cycles and the zero held (drift at most
+0.010 dB) at every crossing.
 
 Curves
 ------

@@ -170,7 +170,16 @@ re-summed budget in the datasheet.
 D2, slow and hot
 ~~~~~~~~~~~~~~~~
 
-D2_PLACEHOLDER
+At slow devices and 85 C the search ended at code 31 with 12.80 dB and the row had no
+mismatch (*degrading*). ``function_hot_slow`` now has 5 mismatch samples, and the own row
+``code31_gain_hot_slow`` holds S21 at code 31 there (10 samples, mean less 3 sigma). The top
+of the range was not raised enough: the DAC law's attempts 3 and 4 (a PTAT line for stage 1,
+then each I0 split between the fixed and the PTAT line) met dac_range at every corner, but
+the chain's gain at slow and 85 C peaks near 13.4 dB whatever the current, and the losses
+that D4, D5, the pads and the larger tap added came off it. The search there ends at code 31
+with 12.46 to 12.59 dB over 5 samples and code31_gain_hot_slow is 12.39 dB, both missed and
+in ``signoff/pending``; the fix needs more stage gain at slow and hot without losing the
+stability margin at fast and cold.
 
 D3, offset bench drive
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -182,7 +191,7 @@ against the network's design ratio. The term was cut in the design: the referenc
 the terminated port, the tap is 19 fF over 65 fF, and each detector is one HBT (5.4 fF
 input against 9.6 fF). The tester bench's balance spread (own row balance_spread, 30
 samples) fell from 0.178 dB to 0.052 dB sigma at every corner. With the honest drive the
-offset row gives OFFSET_FIGURES and is missed (attempt 3 in ``doc/failures.rst``).
+offset row gives -0.263 / +0.259, -0.219 / +0.275 and -0.316 / +0.243 dB (mean -/+ 3 sigma of 10 samples) and is missed (attempt 3 in ``doc/failures.rst``).
 
 D4, inductor model
 ~~~~~~~~~~~~~~~~~~
@@ -192,7 +201,11 @@ D4, inductor model
 skin-effect branch with its corner at 30 GHz, and a winding capacitance across it, whose
 values give exactly L and Q = 12 at 60 GHz. A 500 pH part has 1.02 ohm at 1 GHz and
 self-resonates at about 170 GHz. ``tests/test_inductor.py`` holds these figures. Every
-stability row was judged again with it: MU_FIGURES.
+stability row was judged again with it. The least mu of stage 1 alone at fast and -20 C fell
+from 1.079 to 1.015, of stage 2 alone from 1.055 to 1.036, and of the whole chain from 1.056
+to 1.022, all still above 1 at the locked corners (stages and sweep benches). The crossing
+of fast devices with slow passives at -20 C takes the stages alone to 0.948 and 0.929, which
+stands in ``signoff/pending``.
 
 D5, feedback capacitor
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -200,4 +213,5 @@ D5, feedback capacitor
 ``xcf`` was 1.10 um square, below MIM.a and MIM.f (*blocking* drc). Both cores now have
 1.15 um square (MIM.a 1.14 um, 1.32 um2 against MIM.f 1.30 um2) with 0.3 fF of
 collector-to-base wiring beside it. Gain and stability were run again (stages and sweep
-benches): GAIN_FIGURES.
+benches). S21 at 60 GHz at code 16 moved by under 0.05 dB at tt, and stage mu at tt stayed
+at 1.021 and 1.056.
