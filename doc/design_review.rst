@@ -213,5 +213,6 @@ D5, feedback capacitor
 ``xcf`` was 1.10 um square, below MIM.a and MIM.f (*blocking* drc). Both cores now have
 1.15 um square (MIM.a 1.14 um, 1.32 um2 against MIM.f 1.30 um2) with 0.3 fF of
 collector-to-base wiring beside it. Gain and stability were run again (stages and sweep
-benches). S21 at 60 GHz at code 16 moved by under 0.05 dB at tt, and stage mu at tt stayed
-at 1.021 and 1.056.
+benches). D4, D5 and the probe pads were run together, not one by one. At tt the sweep then
+gave 10.49 dB at code 0 and 16.18 dB at code 31 with mu 1.057, and the stages bench mu 1.021
+and 1.056.

@@ -39,52 +39,56 @@ ref_in --[50 ohm rppd, pad tuned]-----------|------------------> detector B --+ 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated by
-`signoff sim signoff/silgam.toml BENCH --corner CORNER` for each bench at each of the three
-corners (tt: 1.2 V, 27 C; slow_cold: 1.08 V, -20 C; fast_hot: 1.32 V, 85 C). Where a row
-asks for mismatch, the figure is the worst of the samples or the mean plus or minus 3 sigma,
-as the row states. The rows marked *own* are the project's own rows in `signoff/silgam.toml`.
+Every figure below is from the schematic with estimated wire loads, from one run of
+`signoff sim signoff/silgam.toml trim ends stages noise startup tester sweep --corner
+tt,slow_cold,fast_hot` and one of the offset bench with 10 samples at the same corners, on
+this revision (tt: 1.2 V, 27 C; slow_cold: 1.08 V, -20 C; fast_hot: 1.32 V, 85 C). Where a
+row asks for mismatch, the figure is the range of the samples or the mean plus or minus
+3 sigma, as the row states. The rows marked *own* are the project's own rows in
+`signoff/silgam.toml`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| function_typical | 12.5 to 15.5 dB | 14.05 | | | trim | met |
-| function | 12.5 to 15.5 dB | 14.05 | 14.10 | 14.00 | trim | met |
-| s21_trimmed, 5 samples | 12.5 to 15.5 dB | 13.99 to 14.53 | 14.05 to 14.55 | 14.00 to 14.50 | trim | met |
-| search_cycles | at most 16 | 11 | 11 | 11 | trim | met |
-| s11, 57 to 64 GHz | at most -7 dB | -17.7 | -11.9 | -15.2 | trim | met |
-| power | at most 32 mW | 15.5 | | | trim | met |
-| vce_peak, at 1.32 V | at most 1.55 V | 1.379 | 1.378 | 1.372 | trim | met |
-| stability_k, 1 to 200 GHz | above 1 | 3.31 | 3.19 | 3.26 | sweep | met |
-| stability_mu, 1 to 200 GHz | above 1 | 1.079 | 1.091 | 1.067 | sweep | met |
-| dac_range | at least 6 dB | 5.64 | 4.80 | 6.88 | sweep | missed, pending |
-| dac_step | at most 0.5 dB | 0.397 | 0.340 | 0.465 | sweep | met |
-| dac_monotonic | at least 0 dB | 0.069 | 0.062 | 0.083 | sweep | met |
-| stage1_stability | above 1 | 1.100 | 1.118 | 1.083 | stages | met |
-| stage2_stability | above 1 | 1.079 | 1.090 | 1.066 | stages | met |
-| startup, after 1 us | at most 2 % | 3.4e-5 | 7.5e-5 | 3.9e-4 | startup | met |
-| stage1_gmax (stretch) | within 3 dB | 13.5 | 12.5 | 14.7 | stages | missed, pending |
-| stage2_gmax (stretch) | within 3 dB | 13.1 | 12.2 | 14.2 | stages | missed, pending |
-| noise_figure (stretch) | at most 7 dB | 6.24 | 6.35 | 6.33 | noise | met |
-| model_agreement | within 1 dB | | | | model | not built, pending |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | logic, flow | not built, pending |
-| function_cold_fast (own, fast at -20 C) | 12.5 to 15.5 dB | | | 14.06 | trim | met |
-| vce_peak_cold_fast (own, fast at -20 C) | at most 1.55 V | | | 1.465 | trim | met |
-| function_hot_slow (own, slow at 85 C) | 12.5 to 15.5 dB | | 12.80 | | trim | met |
-| stability_k_cold_fast (own) | above 1 | | | 2.37 | sweep | met |
-| stability_mu_cold_fast (own) | above 1 | | | 1.056 | sweep | met |
-| stage1_stability_cold_fast (own) | above 1 | | | 1.079 | stages | met |
-| stage2_stability_cold_fast (own) | above 1 | | | 1.055 | stages | met |
-| code0_gain (own, mean + 3 sigma, 10 samples) | at most 13 dB | 12.18 | 11.48 | 12.10 | ends | met |
-| code31_gain (own, mean - 3 sigma, 10 samples) | at least 15 dB | 16.47 | 15.09 | 17.40 | ends | met |
-| code16_gain_cold_fast (own, fast at -20 C) | at most 17 dB | | | 18.41 | ends | missed, pending |
-| offset (own, 3 sigma, 10 samples) | -0.2 to 0.2 dB | -0.186 | -0.239 | -0.191 | offset | missed at slow_cold, pending |
-| hold_drift (own, over 2 us, mean + 3 sigma, 10 samples) | at most 0.05 dB | 0.014 | 0.060 | 0.834 | offset | missed at slow_cold and fast_hot, pending |
-| settle (own, step 16 to 8) | at most 0.1 dB | 0.149 | 0.112 | 0.210 | trim | missed, pending |
+| function_typical | 12.5 to 15.5 dB | 14.02 |  |  | trim | met |
+| function | 12.5 to 15.5 dB | 14.02 | 14.24 | 13.65 | trim | met |
+| s21_trimmed, 5 samples | 12.5 to 15.5 dB | 13.91 to 14.06 | 14.09 to 14.37 | 13.55 to 13.94 | trim | met |
+| search_cycles, 5 samples | at most 16 | 11 | 11 | 11 | trim | met |
+| s11, 57 to 64 GHz | at most -7 dB | -15.5 | -10.6 | -17.0 | trim | met |
+| power | at most 32 mW | 19.3 |  |  | trim | met |
+| vce_peak, at 1.32 V | at most 1.55 V | 1.396 | 1.393 | 1.397 | trim | met |
+| stability_k, 1 to 200 GHz | above 1 | 3.81 | 3.55 | 3.86 | sweep | met |
+| stability_mu, 1 to 200 GHz | above 1 | 1.022 | 1.022 | 1.022 | sweep | met |
+| dac_range | at least 6 dB | 6.24 | 6.15 | 6.53 | sweep | met |
+| dac_step | at most 0.5 dB | 0.485 | 0.492 | 0.488 | sweep | met |
+| dac_monotonic | at least 0 dB | 0.061 | 0.061 | 0.060 | sweep | met |
+| stage1_stability | above 1 | 1.021 | 1.024 | 1.018 | stages | met |
+| stage2_stability | above 1 | 1.056 | 1.064 | 1.048 | stages | met |
+| startup, after 1 us | at most 2 % | 0.058 | 0.063 | 0.117 | startup | met |
+| noise_figure | at most 7 dB | 6.44 | 6.57 | 6.50 | noise | met |
+| stage1_gmax (stretch) | within 3 dB | 13.9 | 12.7 | 15.1 | stages | missed, pending |
+| stage2_gmax (stretch) | within 3 dB | 13.3 | 12.3 | 14.4 | stages | missed, pending |
+| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route |  |  |  |  | model, logic, flow | not built, pending |
+| function_cold_fast (own, fast at -20 C) | 12.5 to 15.5 dB |  |  | 13.34 | trim | met |
+| vce_peak_cold_fast (own, fast at -20 C) | at most 1.55 V |  |  | 1.477 | trim | met |
+| function_hot_slow (own, slow at 85 C, 5 samples) | 12.5 to 15.5 dB |  | 12.46 to 12.59 |  | trim | missed, pending |
+| settle (own, step 16 to 8) | at most 0.1 dB | 0.002 | 0.028 | 0.077 | trim | met |
+| settle_cold_fast (own, fast at -20 C) | at most 0.1 dB |  |  | 0.265 | trim | missed, pending |
+| stability_k_cold_fast, stability_mu_cold_fast (own) | above 1 |  |  | 2.90, 1.022 | sweep | met |
+| dac_range_cold_high (own, slow at 1.32 V) | at least 6 dB |  | 5.59 |  | sweep | missed, pending |
+| dac_step_hot_low (own, fast at 1.08 V) | at most 0.5 dB |  |  | 0.5001 | sweep | missed, pending |
+| stage1/2_stability_cold_fast (own) | above 1 |  |  | 1.015, 1.036 | stages | met |
+| code0_gain (own, mean + 3 sigma, 10 samples) | at most 13 dB | 10.89 | 9.47 | 11.75 | ends | met |
+| code31_gain (own, mean - 3 sigma, 10 samples) | at least 15 dB | 16.17 | 14.71 | 17.26 | ends | missed at slow_cold, pending |
+| code31_gain_hot_slow (own, slow at 85 C, 10 samples) | at least 15 dB |  | 12.39 |  | ends | missed, pending |
+| code16_gain_cold_fast (own, fast at -20 C) | at most 17 dB |  |  | 17.86 | ends | missed, pending |
+| tester_sensitivity (own) | at most 0.4 dB | 0.19 | 0.24 | 0.15 | tester | met |
+| balance_spread (own, sigma of 30 samples) | at most 0.083 dB | 0.054 | 0.055 | 0.054 | tester | met |
+| offset (own, 3 sigma, 10 samples) | -0.2 to 0.2 dB | -0.263 / +0.259 | -0.219 / +0.275 | -0.316 / +0.243 | offset | missed, pending |
+| hold_drift (own, over 2 us, 10 samples) | at most 0.05 dB | 0.007 | 0.006 | 0.006 | offset | met |
 
-The trimmed code is 11 at tt, 19 at slow_cold and 9 at fast_hot. One trim run takes about
-5 CPU-minutes on one core (293 s on average over the 23 trim runs of `signoff run`),
-against a budget of 3 minutes (listed in `signoff/pending`). A whole `.ci/run` in a fresh clone took
-23 minutes on 8 cores.
+The trimmed code is 12 at tt, 24 at slow_cold and 7 at fast_hot. A trim run took 126 to
+173 CPU-seconds in that run (the bench prints its own ngspice CPU time), against a budget of
+3 minutes. The crossings of process, supply, temperature and passives are in the datasheet.
 
 ## Sign-off
 
