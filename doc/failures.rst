@@ -185,7 +185,24 @@ Tester's pad and source match at the RF ports
    most 0.16 dB. The rest is the chain's own ports: 20 fF more at ``rf_out`` moves it 0.54 to
    0.63 dB, because the output node is capacitive (+j10.6 mS with pad and tap), and 20 fF
    more at ``rf_in`` 0.35 to 0.45 dB and a source of ``|Γ| = 0.15`` there 0.19 to 0.25 dB,
-   against an S11 of -14.3 dB. This is attempt 1 of the tester_sensitivity row.
+   against an S11 of -14.3 dB. The pads were then tuned out at both RF ports: a 333 pH
+   ``ind_q12`` from ``rf_in`` to ground cancels the input's +j8.0 mS, and a 257 pH one at
+   ``rf_out`` the +j10.3 mS of the chain's output, the pad and the tap. The largest move is
+   now 0.19 / 0.24 / 0.15 dB at tt / slow_cold / fast_hot (tester bench, schematic), and the
+   row is met.
+
+Crossings that miss
+   ``make crossings`` ran the block benches at six crossings of process, supply, temperature
+   and passives (schematic). Five faults came out, none mended yet. Slow devices at 1.32 V
+   leave 5.59 dB of range and fast devices at 1.08 V a first step of 0.5001 dB, because the
+   DAC law was set at the locked corners; both are own rows now. Fast devices with slow
+   passives end the search at code 0 (15.46 dB at -20 C), and their stages alone have mu of
+   0.948 and 0.929 at -20 C, while the whole chain keeps 1.022. Slow devices with fast
+   passives end the search at code 31 with 12.29 dB and have a noise figure of 7.67 dB.
+   Resistors and capacitors at opposite corners leave 5.93 dB of range. The passives move
+   the stage gain by about as much as the transistor corner does, so the next DAC law must
+   be chosen on a gain table that includes the passive corners, and the stage 1 base
+   bypass, which sets both the gain at slow and the mu at fast, must be re-balanced.
 
 Floating tap node
    The purely capacitive tap left the detector input without a DC path, and every operating
