@@ -317,7 +317,8 @@ Gain still moving at the decision
    it, and a 3.35 kohm ballast with the two-device mirror met the row but flattened the law
    to a 5.57 dB range. The bend that the ballast puts into stage 1's law took the largest
    step to 0.501 dB at slow_cold, and bit 0 of the DAC is now drawn 2 % short to bring the
-   steps to at most 0.492 dB.
+   steps to at most 0.492 dB. The lead is set at the sign-off corners: at fast and -20 C the trim
+   bench gives 0.265 dB, now the own row settle_cold_fast, which is missed.
 
 Closed-loop trim run over its time budget
    One closed-loop trim run (the search, the two settling decks and the S-parameters)
