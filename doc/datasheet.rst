@@ -237,7 +237,7 @@ specification's, and the project's own rows are marked.
      - 0.054
      - 0.055
      - 0.054
-     - tester
+     - balance (tester bench in that run)
    * - Detector, tap and comparator offset (own row)
      - mean -/+ 3 sigma of 10 samples
      - -0.2 to 0.2 dB
@@ -315,8 +315,7 @@ gives on the schematic at the three corners.
      -
 
 The offset bench drives the detectors through the chip's own tap and reference port, so its
-line holds the tap and port ratio spread too (the tester bench alone gives 0.054 dB sigma for
-it), and the 0.2 dB allotment is not met yet.
+line holds the tap and port ratio spread too (the balance spread alone is 0.054 dB sigma), and the 0.2 dB allotment is not met yet.
 
 Crossings
 ---------
