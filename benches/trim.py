@@ -22,8 +22,9 @@ FIRST_EDGE = 2e-9
 TOP_FILES = ["top/rf_chain.sp", "top/sense.sp", "top/silgam.sp"]
 
 # reltol 1e-3 read the 60 GHz output 0.24 dB low against 1e-4 while trtol was 1; with trtol 7,
-# 5e-4 chose the same code as 3e-4 at tt and read the tone within 0.01 dB, at 22 % less time
-TRANSIENT_OPTIONS = ".options reltol=5e-4"
+# 3e-4 chose the same code as 2e-4 at tt and read the tone within 0.01 dB, at 18 % less time,
+# where 5e-4 moved the tone gain by up to 0.09 dB at other corners
+TRANSIENT_OPTIONS = ".options reltol=3e-4"
 
 # the auto-zero nodes float at the operating point, before the logic raises zero, and the
 # solver then converges or not by chance of its gmin steps; 1 tohm on every node gives them
