@@ -341,4 +341,14 @@ Closed-loop trim run over its time budget
    every time step too: a 7 ns deck of the chip took 43.2 s against 19.4 s, and a trim run
    about 500 s. With 24 Widlar instances the same deck takes 23.9 s (``selft=0`` on them
    saved nothing). At trtol 7 a reltol of 3e-4 chose the same code as 2e-4 at tt and read
-   the tone within 0.01 dB, in 18 % less time, and the trim decks now use it.
+   the tone within 0.01 dB, in 18 % less time, and the trim decks now use it. That was
+   checked at tt only. A reltol of 5e-4 was also within 0.01 dB at tt, but a whole sign-off
+   run with it moved the tone gain by -0.09 to +0.07 dB at the other corners, so it was not
+   kept.
+
+   The whole sign-off run of the clean clone then took 135.9 CPU-minutes (user time of
+   ``.ci/run`` on 8 cores), against 120. The trim runs took 64.5 of them and the offset
+   bench, at about 115 s a sample, most of the rest, while each of the balance_spread row's
+   90 samples ran the tester's twelve analyses. The samples now run a deck of the balance
+   alone, and the offset deck runs at reltol 2e-4, which moved offset_db by 0.013 dB on a
+   tt sample against 1e-4 and took 20 % less time.
