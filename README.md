@@ -90,6 +90,10 @@ The trimmed code is 12 at tt, 24 at slow_cold and 7 at fast_hot. A trim run took
 173 CPU-seconds in that run (the bench prints its own ngspice CPU time), against a budget of
 3 minutes. The crossings of process, supply, temperature and passives are in the datasheet.
 
+`.ci/run` in a clean clone, with an empty HOME, ended with SIGNOFF OPEN (every failure on the
+pending list) in 15.3 minutes on 8 cores, and its user time, which holds the whole
+`signoff run`, was 117.3 CPU-minutes against a budget of 120.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machines that run it and
