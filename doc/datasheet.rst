@@ -241,9 +241,9 @@ specification's, and the project's own rows are marked.
    * - Detector, tap and comparator offset (own row)
      - mean -/+ 3 sigma of 10 samples
      - -0.2 to 0.2 dB
-     - -0.263 / +0.259 (missed)
-     - -0.219 / +0.275 (missed)
-     - -0.316 / +0.243 (missed)
+     - -0.260 / +0.265 (missed)
+     - -0.214 / +0.282 (missed)
+     - -0.313 / +0.245 (missed)
      - offset
    * - Drift of the stored zero (own row)
      - over 2 us, mean plus 3 sigma of 10 samples
@@ -306,7 +306,7 @@ gives on the schematic at the three corners.
    * - Detectors, tap ratio and comparator after the zero, 3 sigma
      - random
      - 0.2
-     - 0.26 / 0.28 / 0.32
+     - 0.26 / 0.28 / 0.31
      - offset (offset)
    * - Sum
      -
