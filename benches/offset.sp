@@ -141,43 +141,41 @@ if copied < index - 1
 end
 reset
 
-* zero, up to 5 ns before its end
-* the tone is off, so a coarse step is enough. The restart leaves the last two clock edges to the
-* fine step, because the kickback of the evaluation at 48 ns is still decaying when the zero ends
-* (a restart at 49 ns moved one tt sample by a search step). It must fall while the clock is low,
-* because the shifted clock source starts low.
+* zero, up to 1 ns before its end
+* the tone is off, so a coarse step is enough. The restart must fall while the clock is low,
+* because the shifted clock source starts low
 save $held_nodes
-tran 100p 45n 0 100p
+tran 100p 49n 0 100p
 let index = 1
 foreach node $held_nodes
   let value = v($node)[length(v($node)) - 1]
   alterparam state$&index = $&value
   let index = index + 1
 end
-alterparam shift = 45n
+alterparam shift = 49n
 reset
 
-* end of the zero and the search, times from the restart at 45 ns
+* end of the zero and the search, times from the restart at 49 ns
 * the first step of the search gives the slope at the held nodes
 save v(level) v(high) v(xpair.a_hold) v(xpair.b_hold) v(rf_i) v(rf_q) v(ref_i) v(ref_q) i(vdd)
-tran 2p 67n 0 2p
+tran 2p 63n 0 2p
 let diff = v(xpair.a_hold) - v(xpair.b_hold)
-meas tran level_db avg v(level) from=62n to=67n
-meas tran rf_in_phase avg v(rf_i) from=62n to=67n
-meas tran rf_quadrature avg v(rf_q) from=62n to=67n
-meas tran ref_in_phase avg v(ref_i) from=62n to=67n
-meas tran ref_quadrature avg v(ref_q) from=62n to=67n
+meas tran level_db avg v(level) from=58n to=63n
+meas tran rf_in_phase avg v(rf_i) from=58n to=63n
+meas tran rf_quadrature avg v(rf_q) from=58n to=63n
+meas tran ref_in_phase avg v(ref_i) from=58n to=63n
+meas tran ref_quadrature avg v(ref_q) from=58n to=63n
 let rf_peak = 2*sqrt(rf_in_phase^2 + rf_quadrature^2)
 let ref_peak = 2*sqrt(ref_in_phase^2 + ref_quadrature^2)
 let offset_db = db(rf_peak/ref_peak) - $design_text
 print rf_peak ref_peak offset_db
-meas tran diff_start avg diff from=12.5n to=12.95n
-meas tran diff_first avg diff from=20.5n to=20.95n
-meas tran level_first find v(level) at=20.9n
+meas tran diff_start avg diff from=8.5n to=8.95n
+meas tran diff_first avg diff from=16.5n to=16.95n
+meas tran level_first find v(level) at=16.9n
 let slope = abs((diff_first - diff_start)/level_first)
 print slope
 set slope_value = "$&slope"
-meas tran supply_current avg i(vdd) from=13n to=61n
+meas tran supply_current avg i(vdd) from=9n to=57n
 
 * hold without the tone, with the clock running, from the same restart
 * 0.5 us is simulated, because the difference steps once after the zero and then leaks slowly
@@ -186,11 +184,11 @@ meas tran supply_current avg i(vdd) from=13n to=61n
 alterparam tone=0
 reset
 save v(xpair.a_hold) v(xpair.b_hold)
-tran 200p 511n 0 500p
+tran 200p 507n 0 500p
 let hold_diff = v(xpair.a_hold) - v(xpair.b_hold)
-meas tran hold_start avg hold_diff from=7n to=11n
-meas tran hold_mid avg hold_diff from=257n to=261n
-meas tran hold_end avg hold_diff from=507n to=511n
+meas tran hold_start avg hold_diff from=3n to=7n
+meas tran hold_mid avg hold_diff from=253n to=257n
+meas tran hold_end avg hold_diff from=503n to=507n
 let drift_db = (abs(hold_end - hold_start) + 6*abs(hold_end - hold_mid))/$slope_value
 print drift_db
 .endc
