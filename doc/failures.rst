@@ -288,6 +288,83 @@ Gain at code 31 short at slow corners
    not a law. Larger base bypass capacitors gave about 0.85 dB a stage there but took the
    stage mu at fast and -20 C to 0.88 and 0.80.
 
+   Attempt 5 of the DAC law made each stage current exponential in code, so that the steps
+   in dB come out nearly even instead of largest at code 0. A table of chain S21 against
+   both stage currents at the three corners and nine crossings (ideal currents into the
+   stages' bias nodes, 110 points a corner, scratch decks that are not kept in the project)
+   showed what such a law could give: stage currents from 0.88 to 8.2 mA and from 4.8 to
+   11.7 mA at tt, each growing by a fixed ratio a code, give 15.53 dB at code 31 at
+   slow_cold, 13.23 dB at slow and 85 C, 16.94 dB at code 16 at fast and -20 C, and steps of
+   at most 0.46 dB at every locked corner. The circuit tried for it fed code x Iu from the
+   PTAT line into an rppd in the mirror's emitter, so that the mirror's base, and with it
+   the RF devices' base, rises by Iu Re a code. At 2 mA a device the RF devices' own
+   emitter and base resistance and the base feed degenerate that exponent. With stage 1's
+   base lead cut to 150 ohm the current ratio a code still fell from 1.13 at code 0 to 1.037
+   at code 31 (tt). With the lead kept, and a linear LSB into the mirror's collector added,
+   the largest step was 0.66 to 0.78 dB at code 0 (tt, slow_cold, fast_hot and fast at
+   -20 C), and code 31 gave 15.11 dB at slow_cold and 12.36 dB at slow and 85 C (all 32 codes
+   at 12 corners, with the offsets, LSBs and emitter resistors fitted by Nelder-Mead to the
+   target currents at five corners, scratch decks). An exponential cell at low density
+   inside the DAC, copied to each output by a PMOS mirror, would avoid the degeneration, but
+   the copy must work with 0.13 V across it at slow_cold, so its gates come to some 70 pF and
+   settle in about 18 ns against the 6 ns from a code step to the decision.
+
+   Attempt 6 built that cell anyway, with the copy mirror at l = 0.5 um and about 1 uA/um, so
+   that its gate line settles in about 1 ns and the copy still works with the headroom left.
+   Each output's cell has 16 Nx=1 diode HBTs fed from both gate lines over an rppd that takes
+   code x LSB from the PTAT line, plus a part in rsil to flatten the ratio over temperature,
+   and 16 Nx=1 copy HBTs. Its ratio a code still depends on the corner, because the PTAT line
+   rises more slowly than T and the stages turn the same current ratio into a larger one when
+   fast (stage 1 current 8.1 times from code 0 to 31 at slow_cold, 6.1 times at slow and
+   85 C, 10.2 times at fast_hot and 13.2 times at fast and -20 C for one DAC). The feed,
+   LSB and rsil share were fitted by Nelder-Mead on the gain itself at seven corners (14 codes
+   each, scratch decks). With every first step at most 0.485 dB, the best gave 15.10 dB at
+   code 31 at slow_cold, 12.70 dB at slow and 85 C, first steps of 0.453 / 0.416 / 0.483 dB
+   at tt / slow_cold / fast_hot and 0.481 dB at fast_hot with 1.08 V, a range of 6.35 dB at
+   slow_cold with 1.32 V, and 17.96 dB at code 16 at fast and -20 C. With the first steps
+   held to 0.46 dB it gave 14.77 dB at slow_cold. That is 0.19 dB more at the top than the
+   present law, nominal and before the cell's own HBT area draws, which were not run, so the
+   cell was not taken into the design. The design keeps attempt 4's law, and the row stays
+   missed with 14.71 dB.
+
+Gain at slow and 85 C (code31_gain_hot_slow)
+   The chain cannot reach 15 dB at slow devices and 85 C while each stage stays stable at
+   fast devices and -20 C. The kit's npn13G2 (Nx=1, V_CE = 1.0 V, base current swept behind
+   ideal bias tees, scratch deck) peaks at a unilateral gain U of 14.3 dB at 60 GHz when
+   slow and hot, 16.0 dB when slow and cold, 17.4 dB at tt, 18.7 dB when fast and hot and
+   20.5 dB when fast and cold, each near 2 to 2.7 mA. The embedding that keeps each stage's
+   mu above 1 from 1 to 200 GHz at the fast and cold end gives 3.5 and 4.0 dB less maximum
+   available gain at code 31 at the slow and hot end (stages bench deck at both ends), and
+   the chain's peak over both stage currents (the gain table above) is
+   13.20 dB at slow and 85 C and 13.97 dB with slow devices and fast passives, against
+   20.35 dB at fast and -20 C. Three attempts tried to raise the stages' gain at 60 GHz
+   (stages bench deck and the chain, scratch copies). The first two took the stage mu at
+   fast and -20 C below 1, and the third lost gain:
+
+   1. Larger base bypass capacitors gave about 0.85 dB a stage at slow and 85 C, with stage
+      mu 0.88 and 0.80 (recorded above).
+   2. The bypass capacitor at 7.5 um square in both stages (from 5.41 and 5.22 um) raised
+      code 31 at slow and 85 C from 12.57 to 14.25 dB, with stage mu 0.79 and 0.60 at 38 to
+      48 GHz. A series rppd, ind_q12 and cmim trap from each core's base to ground, tuned near
+      40 GHz, moved the dip to 47 to 65 GHz but left mu at 0.82 to 0.94, with the peak at slow
+      and 85 C at 13.6 to 14.2 dB.
+   3. The base damping resistors were made of rsil (3100 ppm/K, 6.02 to 7.98 ohm/sq), so that
+      they are about 1.8 times larger at slow and 85 C than at fast and -20 C and damp less
+      where the gain is short. The long rsil's own capacitance cost more than the resistance
+      gained: the peak at slow and 85 C fell from 13.20 to 12.74 dB.
+
+   The law cannot take the chain to that peak either. The peak at slow and 85 C needs about
+   720 uA into stage 1's mirror where code 31 gives 390 uA. Moving a third or two thirds of
+   output 1's LSB onto the PTAT line left code 31 there at 12.57 to 12.58 dB, because the
+   PTAT line is low at the slow corners (wcs rppd in the Widlar cell), while the first step
+   at fast_hot rose to 0.500 and 0.515 dB and code 31 at slow_cold fell to 14.77 and 14.65 dB
+   (32 codes at seven corners, scratch decks). Raising output 1's I0 and LSB together by 1.4
+   times lifted code 31 to 13.05 dB there and to 15.49 dB at slow_cold, but the range at
+   slow_cold fell to 4.22 dB and code 0 at fast_hot rose to 13.83 dB (same decks). The row
+   stays missed with 12.39 dB (ends bench, 10 samples), and function_hot_slow with 12.46 dB.
+   Reaching them needs a stage of another kind or a third stage, which the product leaves to
+   later work.
+
 Gain still moving at the decision
    The trim bench left 0.19 dB of gain error at the decision that follows the code step 16
    to 8 (tt), against 0.1 dB. Stepping the chain and reading the tone every nanosecond for
@@ -352,3 +429,16 @@ Closed-loop trim run over its time budget
    90 samples ran the tester's twelve analyses. The samples now run a deck of the balance
    alone, and the offset deck runs at reltol 2e-4, which moved offset_db by 0.013 dB on a
    tt sample against 1e-4 and took 20 % less time.
+
+   That left 2.7 CPU-minutes of margin. In the offset deck the zero is only about 20 s of
+   the first transient, because the tone phase costs about 1.05 CPU-s a nanosecond against
+   0.42 without it (the 2 ps step falls to about 1 ps under truncation-error control). The
+   zero now runs at a 100 ps step up to 49 ns, and the search and the hold restart from its
+   end state, held through ``.ic`` on 53 nodes of the pair and the comparator, including
+   the HBTs' thermal nodes. Holding only the pair's and comparator's named nodes first moved
+   offset_db by one search step, because the thermal nodes and the tap lag their DC values.
+   A run now takes about 73 CPU-s against 89 under the same load, and 12 runs (samples 1 to
+   3 and the nominal run at each corner) agreed with the previous deck within 0.01 dB on both
+   offset_db and drift_db. A tmax of 1 ps in the search saved more but moved three slow_cold
+   samples by 0.0105 dB, and a restart at 45 ns moved a slow_cold sample by one search step,
+   so neither was kept. The deck stops without figures if a held node is missing.
