@@ -83,7 +83,7 @@ The tester runs these steps at the temperature and supply of use.
 #. Apply the -20 dBm 60 GHz tone to ``rf_in`` and ``ref_in`` together, each through 50 ohm
    with a source reflection of at most 0.15 and a probe pad of about 20 fF at each port. The
    stored zero holds for 2 us from the end of the zero to the end of the search (offset
-   bench, hold_drift at most 0.018 dB at 3 sigma of 10 samples at the three corners,
+   bench, hold_drift at most 0.007 dB at 3 sigma of 10 samples at the three corners,
    schematic).
 #. Raise ``start`` at least 1 ns after the tone and keep it high. The search runs MSB first,
    two clock cycles a bit, and ``done`` rises 11 clock cycles after the first rising edge
@@ -241,16 +241,16 @@ specification's, and the project's own rows are marked.
    * - Detector, tap and comparator offset (own row)
      - mean -/+ 3 sigma of 10 samples
      - -0.2 to 0.2 dB
-     - -0.260 / +0.265 (missed)
+     - -0.259 / +0.263 (missed)
      - -0.214 / +0.282 (missed)
      - -0.313 / +0.245 (missed)
      - offset
    * - Drift of the stored zero (own row)
      - over 2 us, mean plus 3 sigma of 10 samples
      - at most 0.05 dB
+     - 0.006
+     - 0.005
      - 0.007
-     - 0.006
-     - 0.006
      - offset
 
 At the crossings that ``at`` reaches on the locked corners (same run), fast devices at

@@ -196,7 +196,7 @@ against the network's design ratio. The term was cut in the design: the referenc
 the terminated port, the tap is 19 fF over 65 fF, and each detector is one HBT (5.4 fF
 input against 9.6 fF). The tester bench's balance spread (own row balance_spread, 30
 samples) fell from 0.178 dB to 0.052 dB sigma at every corner. With the honest drive the
-offset row gives -0.260 / +0.265, -0.214 / +0.282 and -0.313 / +0.245 dB (mean -/+ 3 sigma of 10 samples) and is missed (attempt 3 in ``doc/failures.rst``).
+offset row gives -0.259 / +0.263, -0.214 / +0.282 and -0.313 / +0.245 dB (mean -/+ 3 sigma of 10 samples) and is missed (attempt 3 in ``doc/failures.rst``).
 
 D4, inductor model
 ~~~~~~~~~~~~~~~~~~

@@ -83,16 +83,16 @@ row asks for mismatch, the figure is the range of the samples or the mean plus o
 | code16_gain_cold_fast (own, fast at -20 C) | at most 17 dB |  |  | 17.86 | ends | missed, pending |
 | tester_sensitivity (own) | at most 0.4 dB | 0.19 | 0.24 | 0.15 | tester | met |
 | balance_spread (own, sigma of 30 samples) | at most 0.083 dB | 0.054 | 0.055 | 0.054 | balance | met |
-| offset (own, 3 sigma, 10 samples) | -0.2 to 0.2 dB | -0.260 / +0.265 | -0.214 / +0.282 | -0.313 / +0.245 | offset | missed, pending |
-| hold_drift (own, over 2 us, 10 samples) | at most 0.05 dB | 0.007 | 0.006 | 0.006 | offset | met |
+| offset (own, 3 sigma, 10 samples) | -0.2 to 0.2 dB | -0.259 / +0.263 | -0.214 / +0.282 | -0.313 / +0.245 | offset | missed, pending |
+| hold_drift (own, over 2 us, 10 samples) | at most 0.05 dB | 0.006 | 0.005 | 0.007 | offset | met |
 
 The trimmed code is 12 at tt, 24 at slow_cold and 7 at fast_hot. A trim run took 126 to
 173 CPU-seconds in that run (the bench prints its own ngspice CPU time), against a budget of
 3 minutes. The crossings of process, supply, temperature and passives are in the datasheet.
 
 `.ci/run` in a clean clone, with an empty HOME, ended with SIGNOFF OPEN (every failure on the
-pending list) in 15.3 minutes on 8 cores, and its user time, which holds the whole
-`signoff run`, was 117.3 CPU-minutes against a budget of 120.
+pending list) in 18.4 minutes on 8 cores that three other jobs shared, and its user time,
+which holds the whole `signoff run`, was 112.2 CPU-minutes against a budget of 120.
 
 ## Sign-off
 
