@@ -1,5 +1,5 @@
 PYTHON ?= python3
-PACKAGES := numpy scikit-rf pytest matplotlib
+PACKAGES := numpy scikit-rf pytest matplotlib klayout
 CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow,typical_res_fast_cap_slow,typical_res_slow_cap_fast
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
