@@ -1,0 +1,189 @@
+import os
+import sys
+from pathlib import Path
+
+KLAYOUT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path.insert(0, str(KLAYOUT_PYTHON))
+sys.path.insert(0, str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python"))
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LAYERS = {
+    "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
+    "TopMetal1": 126, "TopMetal2": 134,
+}
+
+PITCH = 7.2
+RF_ROW = 0.0
+MIRROR_ROW = 12.0
+CAP_SIDE = 73.0
+CAP_GAP = 46.6
+
+
+class Drawing:
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+
+    def layer(self, name, datatype=0):
+        return self.layout.layer(LAYERS[name], datatype)
+
+    def rect(self, name, x1, y1, x2, y2):
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layer(name)).insert(box)
+
+    def place(self, pcell, params, x, y, rotation=0):
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        transform = db.DTrans(rotation, False, x, y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        pins = db.Region(cell.begin_shapes_rec(self.layout.layer(8, 2)))
+        return [box.to_dtype(self.layout.dbu).transformed(transform)
+                for box in (polygon.bbox() for polygon in pins.each())]
+
+    def stack(self, bottom, top, x, y, columns=2, rows=2):
+        params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
+        self.place("via_stack", params, x, y)
+
+    def port(self, name, layer, x, y, half=0.3):
+        self.top.shapes(self.layer(layer, 2)).insert(db.DBox(x - half, y - half, x + half, y + half))
+        self.top.shapes(self.layer(layer, 25)).insert(db.DText(name, db.DTrans(x, y)))
+
+
+def centre(box):
+    return box.center().x, box.center().y
+
+
+def draw_stage1_core(layout):
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("stage1_core")
+    draw = Drawing(layout, top)
+
+    # rf row, with the mirror row above sharing its centroid
+    rf = [PITCH * (index - 1.5) for index in range(4)]
+    mirror = [PITCH * (index - 1) for index in range(3)]
+    for x in rf:
+        draw.place("npn13G2", {"Nx": 1}, x, RF_ROW)
+        draw.rect("Metal1", x - 0.925, 1.01, x + 0.925, 2.85)
+        draw.stack("Metal1", "Metal3", x, 2.5, 3, 1)
+        draw.rect("Metal1", x - 0.5, -2.85, x + 0.5, -1.02)
+        draw.stack("Metal1", "Metal3", x, -2.5, 2, 2)
+    for x in mirror:
+        draw.place("npn13G2", {"Nx": 1}, x, MIRROR_ROW)
+        draw.rect("Metal1", x - 0.925, MIRROR_ROW + 1.01, x + 0.925, MIRROR_ROW + 3.7)
+        draw.stack("Metal1", "Metal2", x, MIRROR_ROW + 3.35, 3, 1)
+        draw.rect("Metal1", x - 0.975, MIRROR_ROW - 3.35, x + 0.975, MIRROR_ROW - 1.02)
+        draw.stack("Metal1", "Metal2", x, MIRROR_ROW - 3.0, 3, 1)
+
+    # collector and base buses, fed from the centre
+    edge = rf[-1] + 0.975
+    draw.rect("Metal3", -edge, 1.5, edge, 3.5)
+    draw.rect("Metal3", -edge, -2.9, edge, -2.1)
+    draw.rect("Metal3", -1.0, 3.5, 1.0, 6.0)
+    draw.rect("Metal3", -0.5, -6.8, 0.5, -2.9)
+    draw.port("c", "Metal3", 0.0, 5.5)
+    draw.port("b", "Metal3", 0.0, -5.5)
+
+    # vss shield between the buses, on the emitters
+    draw.rect("Metal3", -edge, -0.6, edge, 0.6)
+    for x in rf:
+        draw.stack("Metal2", "Metal3", x, 0.0, 3, 2)
+
+    # feedback capacitor between the buses
+    draw.place("cmim", {"w": "1.15u", "l": "1.15u"}, -0.575, -0.575)
+    draw.rect("Metal5", -0.5, -2.5, 0.5, -0.5)
+    draw.stack("Metal3", "Metal5", 0.0, -2.5)
+    draw.rect("TopMetal1", -0.82, -0.82, 0.82, 3.32)
+    draw.stack("Metal3", "TopMetal1", 0.0, 2.5)
+
+    # rf emitters to vss at both ends
+    draw.rect("Metal2", -15.5, -0.785, 15.5, 0.77)
+    for x in (-15.0, 15.0):
+        draw.stack("Metal1", "Metal2", x, 0.0, 2, 3)
+        draw.rect("Metal1", x - 0.5, -16.0, x + 0.5, 19.0)
+
+    # substrate ties below the rf row and above the mirror row
+    draw.place("ptap1", {"w": "31u", "l": "1u"}, -15.5, -16.5)
+    draw.place("ptap1", {"w": "72u", "l": "1u"}, -36.0, 18.0)
+    draw.port("vss", "Metal1", 0.0, -16.0)
+
+    # mirror bars: bias on the collectors, mirror on the bases, tail on the emitters
+    y = MIRROR_ROW
+    draw.rect("Metal2", -12.5, y + 3.0, mirror[-1] + 0.925, y + 3.7)
+    draw.rect("Metal2", mirror[0] - 0.975, y - 3.35, 12.5, y - 2.65)
+    draw.rect("Metal2", -35.85, y - 0.785, mirror[-1] + 0.925, y + 0.77)
+    draw.stack("Metal2", "Metal4", -12.0, y + 3.35)
+    draw.stack("Metal2", "Metal4", 12.0, y - 3.0)
+
+    # thermal-lead capacitors on either side, bias on top plates, feed on bottom plates
+    for x in (-CAP_GAP - CAP_SIDE, CAP_GAP):
+        draw.place("cmim", {"w": "73u", "l": "73u"}, x, -CAP_SIDE / 2)
+        draw.rect("TopMetal1", x - 0.04, CAP_SIDE / 2 - 1.0, x + CAP_SIDE + 0.04, 38.5)
+    right = CAP_GAP + CAP_SIDE + 0.6
+    draw.rect("TopMetal1", -right, 38.0, right, 41.0)
+    draw.rect("Metal5", -right, -41.0, right, -37.0)
+    draw.port("bias", "TopMetal1", 0.0, 39.5)
+
+    # bias line from the mirror to the top plates
+    draw.rect("Metal4", -12.5, y + 3.35, -11.5, 39.5)
+    draw.stack("Metal4", "TopMetal1", -12.0, 39.5)
+
+    # emitter resistor above the mirror
+    pins = draw.place("rsil", {"w": "2u", "l": "70u"}, 35.0, 29.0, 1)
+    vss_end, tail_end = sorted(pins, key=lambda box: -box.center().x)
+    x, y = centre(tail_end)
+    draw.rect("Metal1", x - 0.35, y - 0.98, x + 0.35, y + 0.98)
+    draw.stack("Metal1", "Metal2", x, y)
+    draw.rect("Metal2", -35.85, MIRROR_ROW, x + 0.35, y + 0.3)
+    x, y = centre(vss_end)
+    draw.rect("Metal1", x - 0.1, y - 0.98, 36.0, y + 0.98)
+    draw.rect("Metal1", 35.0, 18.0, 36.0, y)
+
+    # mirror resistor along the top edge
+    pins = draw.place("rppd", {"w": "1u", "l": "112.4u"}, 12.2, 43.5, 1)
+    mirror_end, bias_end = sorted(pins, key=lambda box: -box.center().x)
+    x, y = centre(mirror_end)
+    draw.rect("Metal1", x - 0.35, y - 0.48, x + 0.35, y + 0.48)
+    draw.stack("Metal1", "Metal4", x, y)
+    draw.rect("Metal4", 11.5, MIRROR_ROW - 3.0, 12.5, y + 0.3)
+    draw.rect("Metal4", 11.5, y - 0.3, x + 0.35, y + 0.3)
+    x, y = centre(bias_end)
+    draw.rect("Metal1", x - 0.35, 39.0, x + 0.35, y + 0.48)
+    draw.stack("Metal1", "TopMetal1", x, 39.5)
+
+    # base ballast below the base stub, bottom plates reached through metal5
+    pins = draw.place("rppd", {"w": "1.5u", "l": "1.48u"}, -0.75, -9.3)
+    feed_end, base_end = sorted(pins, key=lambda box: box.center().y)
+    x, y = centre(base_end)
+    draw.rect("Metal1", x - 0.35, y - 0.15, x + 0.35, -6.1)
+    draw.stack("Metal1", "Metal3", x, -6.4)
+    x, y = centre(feed_end)
+    draw.rect("Metal1", x - 0.35, y - 0.46, x + 0.35, y + 0.15)
+    draw.stack("Metal1", "Metal5", x, y - 0.15)
+    draw.rect("Metal5", x - 0.5, -37.5, x + 0.5, y - 0.15)
+
+    # thermal-lead ballast beside the left capacitor
+    pins = draw.place("rppd", {"w": "1u", "l": "8.1u"}, -42.0, 20.0)
+    feed_end, bias_end = sorted(pins, key=lambda box: box.center().y)
+    x, y = centre(bias_end)
+    draw.rect("Metal1", x - 0.35, y - 0.15, x + 0.35, 39.8)
+    draw.stack("Metal1", "TopMetal1", x, 39.5)
+    x, y = centre(feed_end)
+    draw.rect("Metal1", x - 0.35, y - 0.46, x + 0.35, y + 0.15)
+    draw.stack("Metal1", "Metal5", x, y - 0.15)
+    draw.rect("Metal5", -CAP_GAP - 0.1, y - 0.7, x + 0.35, y + 0.4)
+
+    return top
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw_stage1_core(layout)
+    target = Path("build/gds/stage1_core.gds")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    top.write(str(target))
+
+
+if __name__ == "__main__":
+    main()
