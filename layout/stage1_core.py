@@ -1,10 +1,17 @@
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path.insert(0, str(KLAYOUT_PYTHON))
 sys.path.insert(0, str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python"))
+
+# the kit's library writes and deletes preprocessed PCell sources in the temporary folder,
+# so a private one keeps layout scripts run side by side from reading each other's copies
+PRIVATE_TEMP = Path("build/tmp/stage1_core")
+PRIVATE_TEMP.mkdir(parents=True, exist_ok=True)
+tempfile.tempdir = str(PRIVATE_TEMP)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
@@ -64,8 +71,8 @@ def draw_stage1_core(layout):
     mirror = [PITCH * (index - 1) for index in range(3)]
     for x in rf:
         draw.place("npn13G2", {"Nx": 1}, x, RF_ROW)
-        draw.rect("Metal1", x - 0.925, 1.01, x + 0.925, 2.85)
-        draw.stack("Metal1", "Metal3", x, 2.5, 3, 1)
+        draw.rect("Metal1", x - 0.925, 1.01, x + 0.925, 2.9)
+        draw.stack("Metal1", "Metal3", x, 2.5, 3, 2)
         draw.rect("Metal1", x - 0.5, -2.85, x + 0.5, -1.02)
         draw.stack("Metal1", "Metal3", x, -2.5, 2, 2)
     for x in mirror:
@@ -99,7 +106,7 @@ def draw_stage1_core(layout):
     # rf emitters to vss at both ends
     draw.rect("Metal2", -15.5, -0.785, 15.5, 0.77)
     for x in (-15.0, 15.0):
-        draw.stack("Metal1", "Metal2", x, 0.0, 2, 3)
+        draw.stack("Metal1", "Metal2", x, 0.0, 3, 3)
         draw.rect("Metal1", x - 0.5, -16.0, x + 0.5, 19.0)
 
     # substrate ties below the rf row and above the mirror row
