@@ -1,9 +1,11 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+CELLS_DRAWN := stage1_core
 PACKAGES := numpy scikit-rf pytest matplotlib klayout
 CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow,typical_res_fast_cap_slow,typical_res_slow_cap_fast
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl trim unit test plots crossings clean
+.PHONY: all setup rtl layout rules trim unit test plots crossings clean
 
 all: rtl
 
@@ -16,13 +18,20 @@ build/rtl/silgam_trim: rtl/silgam_trim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+layout: setup
+	for cell in $(CELLS_DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+
+# measured on the drawn cells and printed; signoff's drc judges the same rules
+rules: layout
+	$(PYTHON) layout/measure_rules.py $(CELLS_DRAWN:%=build/gds/%.gds)
+
 trim: rtl
 	signoff sim signoff/silgam.toml trim --corner tt --samples 0
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit
+test: rtl unit rules
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 plots: setup
