@@ -442,3 +442,40 @@ Closed-loop trim run over its time budget
    offset_db and drift_db. A tmax of 1 ps in the search saved more but moved three slow_cold
    samples by 0.0105 dB, and a restart at 45 ns moved a slow_cold sample by one search step,
    so neither was kept. The deck stops without figures if a held node is missing.
+
+Layout
+------
+
+Feedback capacitor lead narrower than TopMetal1 allows (stage1_core)
+   The first drawing of stage1_core had three TM1.a errors (``signoff run
+   signoff/stage1_core.toml --only drc``), where the TopMetal1 lead met the 1.26 um plate of
+   ``xcf`` and left a neck under 1.64 um. The plate is now covered by a 1.64 um square.
+
+Base and collector buses too heavy (stage1_core)
+   With the mirror inside the RF row (Q Q M M M Q Q at an 8 um pitch) and the port stubs out
+   to 30 um, extraction gave 11.3 fF from ``b`` to vss, 11.0 fF from ``c`` to vss and 0.39 fF
+   from ``b`` to ``c``. The mirror now has its own row above the RF row with the same
+   centroid, and the buses run beside the devices: 4.9, 5.8 and 0.42 fF (with a vss Metal3
+   shield between the buses, which took ``b`` to ``c`` down from 0.72 fF and won back 0.03 to
+   0.09 dB of the stage's S21). A Metal2 area error (M2.d) at the narrowed base bus was mended
+   with 2 x 2 via stacks.
+
+Open feedback capacitor plate (stage1_core)
+   An edit dropped the TopMetal1 lead of ``xcf``'s top plate. LVS found one net more than the
+   schematic, and every bench on the extraction stopped with 'Transient op failed, timestep
+   too small'. The lead was restored.
+
+Wiring loads above their estimates (stage1_core)
+   The drawn wiring is larger than the schematic's estimates (4.9 fF against 2 fF at the
+   base, 5.8 fF against 3 fF at the collector, 0.42 fF against 0.3 fF from collector to base),
+   so stage 1 alone between 50 ohm gives 0.38 to 0.40 dB less S21 at 60 GHz on the extraction
+   than on the schematic at every corner and both ends of the code (for example 7.51 against
+   7.91 dB at code 31 at fast_hot). In the chain that is 0.33 dB at code 31 at each locked
+   corner (ends bench). The base costs about 0.075 dB a fF and the collector 0.035 dB a fF,
+   measured one capacitor at a time on the extracted fast_hot deck, and fringe capacitance
+   dominates, so narrower buses would save little.
+   Stage 1's base and collector inductors were retuned for the drawn wiring (``xlb`` from
+   233 to 200 pH, ``xlc`` from 500 to 600 pH), which won back 0.15 dB of it (code 31 at
+   slow_cold 14.73 dB against 14.59 dB untuned and 14.91 dB on the schematic, ends bench) and
+   left the stage's mu at 1.016 to 1.026 and the chain's S11 at -9.9 dB or lower at every
+   code (scratch decks at tt, slow_cold, fast_hot and fast at -20 C).

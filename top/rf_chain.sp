@@ -6,14 +6,14 @@ xlpad b_in vss ind_q12 l=333p  ; tunes out the probe pad and the input's own sus
 xrdin damp vss vss rppd w=5.5u l=1.07u  ; keeps s11 off the rim below the band
 xcdin damp vss cap_cmim w=8.11u l=8.11u
 xcin b_in in cap_cmim w=28.23u l=28.23u  ; dc block, large so that cap_wcs and cap_bcs barely move the match
-xlb in base ind_q12 l=233p
+xlb in base ind_q12 l=200p  ; retuned for the drawn core's base and collector wiring
 xrbs base b vss rppd w=2.5u l=1.21u  ; damps the base below the band, bypassed at 60 ghz
 xcbs base b cap_cmim w=5.41u l=5.41u
 
 xcore b c bias vss stage1_core
 
 * collector feed
-xlc c feed ind_q12 l=500p
+xlc c feed ind_q12 l=600p
 xrfeed vdd feed vss rsil w=10u l=3.01u  ; carries the whole stage current and damps the feed
 xcbyp feed vss cap_cmim w=44.67u l=44.67u
 xcout c c_out cap_cmim w=28.23u l=28.23u  ; dc block
