@@ -477,5 +477,6 @@ Wiring loads above their estimates (stage1_core)
    Stage 1's base and collector inductors were retuned for the drawn wiring (``xlb`` from
    233 to 200 pH, ``xlc`` from 500 to 600 pH), which won back 0.15 dB of it (code 31 at
    slow_cold 14.73 dB against 14.59 dB untuned and 14.91 dB on the schematic, ends bench) and
-   left the stage's mu at 1.016 to 1.026 and the chain's S11 at -9.9 dB or lower at every
-   code (scratch decks at tt, slow_cold, fast_hot and fast at -20 C).
+   left the stage's mu at 1.016 to 1.026 and the chain's largest S11 from 57 to 64 GHz at
+   -10.9 dB or lower at codes 7, 12, 24 and 31 (scratch decks at tt, slow_cold, fast_hot and
+   fast at -20 C).
