@@ -18,9 +18,4 @@ xrb bias b vss rppd w=2u l=1.28u  ; isolates the base from the mirror at 60 ghz
 * feedback
 xcf c b cap_cmim w=1.15u l=1.15u  ; smallest legal mim (mim.a, mim.f), sets k near one at the top of the range
 
-* estimated wire loads, removed when drawn
-cwire_b b vss 2f
-cwire_c c vss 3f
-cwire_cb c b 0.3f  ; collector to base wiring beside xcf
-cwire_bias bias vss 2f
 .ends stage2_core

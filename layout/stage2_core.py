@@ -1,0 +1,207 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.insert(0, os.path.join(KIT, "python"))
+sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
+
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+LIBRARY = "SG13_dev"
+
+LAYERS = {
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
+
+# vias at 0.29 um spacing, which holds in arrays of any size (V1.b1, Vn.b1)
+VIA = {"Via1": (0.19, 0.29), "Via2": (0.19, 0.29), "Via3": (0.19, 0.29),
+       "Via4": (0.19, 0.29), "TopVia1": (0.42, 0.42)}
+VIA_MARGIN = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.1}
+
+# rf array, devices abutted on their substrate rings
+RF_PITCH = 6.7
+RF_X = [RF_PITCH * (k - 2.5) for k in range(6)]
+
+# the base bus runs straight over the base contacts, because every femtofarad on b costs
+# gain. The collector bus sits above the devices, where its stubs load only c.
+COLLECTOR_BUS = (4.2, 4.8)
+BASE_BUS = (-1.26, -1.055)
+EMITTER_STRAP = (-0.3, 0.3)
+BUS_HALF = RF_X[-1] + 1.0
+
+# feedback capacitor over the array centre, between the buses
+CAP_Y = 1.6
+
+# mirror row below the array, centred under it
+MIRROR_Y = -8.0
+MIRROR_X = (-5.5, 5.5)
+
+# substrate ties
+TIE_TOP = 5.8
+TIE_BOTTOM = MIRROR_Y - 14.4
+TIE_SIDE = 21.2
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def vias(cell, layer, x1, y1, x2, y2, via="Via1"):
+    size, space = VIA[via]
+    margin = VIA_MARGIN[via]
+    pitch = size + space
+    columns = max(1, int(math.floor((x2 - x1 - 2 * margin + space) / pitch + 1e-6)))
+    rows = max(1, int(math.floor((y2 - y1 - 2 * margin + space) / pitch + 1e-6)))
+    x0 = (x1 + x2) / 2 - (columns * pitch - space) / 2
+    y0 = (y1 + y2) / 2 - (rows * pitch - space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = round((x0 + i * pitch) * 200) / 200
+            y = round((y0 + j * pitch) * 200) / 200
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def place(layout, top, name, params, x, y, rotation=0):
+    pcell = layout.create_cell(name, LIBRARY, params)
+    if pcell is None:
+        raise RuntimeError(f"{LIBRARY} has no pcell {name}")
+    top.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(rotation, False, x, y)))
+    return pcell
+
+
+def label(layout, top, metal, text, x, y, half=0.1):
+    x, y = round(x * 200) / 200, round(y * 200) / 200
+    top.shapes(layout.layer(*LABELS[metal])).insert(db.DText(text, db.DTrans(x, y)))
+    box(top, layout.layer(*PINS[metal]), x - half, y - half, x + half, y + half)
+
+
+def draw_stage2_core(layout):
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("stage2_core")
+    m = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    # rf array
+    for x in RF_X:
+        place(layout, top, "npn13G2", {"Nx": 1}, x, 0.0)
+
+        # collector up to its bus
+        box(top, m["Metal1"], x - 0.925, 1.01, x + 0.925, COLLECTOR_BUS[1])
+        vias(top, m["Via1"], x - 0.925, COLLECTOR_BUS[0], x + 0.925, COLLECTOR_BUS[1])
+
+        # base and emitter in place
+        vias(top, m["Via1"], x - 0.975, -1.31, x + 0.975, -1.0)
+        vias(top, m["Via2"], x - 0.925, EMITTER_STRAP[0], x + 0.925, EMITTER_STRAP[1], "Via2")
+
+    box(top, m["Metal2"], -BUS_HALF, COLLECTOR_BUS[0], BUS_HALF, COLLECTOR_BUS[1])
+    box(top, m["Metal2"], -BUS_HALF, BASE_BUS[0], BUS_HALF, BASE_BUS[1])
+
+    # ground strap fed from both sides
+    box(top, m["Metal3"], -TIE_SIDE - 0.5, EMITTER_STRAP[0], TIE_SIDE + 0.5, EMITTER_STRAP[1])
+    for side in (-1, 1):
+        x1, x2 = side * (TIE_SIDE - 0.5), side * (TIE_SIDE + 0.5)
+        box(top, m["Metal2"], x1, EMITTER_STRAP[0], x2, EMITTER_STRAP[1])
+        vias(top, m["Via2"], x1, EMITTER_STRAP[0], x2, EMITTER_STRAP[1], "Via2")
+        vias(top, m["Via1"], x1, EMITTER_STRAP[0], x2, EMITTER_STRAP[1], "Via1")
+
+    # feedback capacitor
+    mim = 1.15
+    place(layout, top, "cmim", {"w": f"{mim}u", "l": f"{mim}u"}, -mim / 2, CAP_Y - mim / 2)
+
+    # top plate up to the collector bus, widened to the topmetal1 minimum (TM1.a)
+    landing = (-0.32, COLLECTOR_BUS[0] - 0.01, 0.32, COLLECTOR_BUS[1] + 0.01)
+    middle = sum(COLLECTOR_BUS) / 2
+    box(top, m["TopMetal1"], -0.82, CAP_Y - 0.63, 0.82, middle + 0.63)
+    vias(top, m["TopVia1"], -0.21, middle - 0.21, 0.21, middle + 0.21, "TopVia1")
+    for metal in ("Metal5", "Metal4", "Metal3"):
+        box(top, m[metal], *landing)
+    for via in ("Via4", "Via3", "Via2"):
+        vias(top, m[via], *landing, via)
+
+    # bottom plate down to the base bus
+    box(top, m["Metal5"], -0.3, BASE_BUS[0], 0.3, CAP_Y)
+    for metal in ("Metal4", "Metal3"):
+        box(top, m[metal], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
+    for via in ("Via4", "Via3", "Via2"):
+        vias(top, m[via], -0.3, -1.31, 0.3, -1.0, via)
+
+    # mirror pair, same orientation as the array and on its centre line
+    for x in MIRROR_X:
+        place(layout, top, "npn13G2", {"Nx": 1}, x, MIRROR_Y)
+
+        # base down to the mirror line
+        box(top, m["Metal1"], x - 0.975, MIRROR_Y - 4.4, x + 0.975, MIRROR_Y - 1.02)
+        vias(top, m["Via1"], x - 0.975, MIRROR_Y - 4.4, x + 0.975, MIRROR_Y - 3.6)
+
+    # collectors and the ballast's lower end on one bias bar
+    bias_bar = (MIRROR_Y + 1.01, MIRROR_Y + 1.25)
+    box(top, m["Metal1"], -11.5, bias_bar[0], MIRROR_X[1] + 0.925, bias_bar[1])
+
+    # emitters joined on metal2 above the tail resistor
+    tail = (MIRROR_Y - 0.5, MIRROR_Y + 0.5)
+    box(top, m["Metal2"], MIRROR_X[0] - 0.925, tail[0], MIRROR_X[1] + 0.925, tail[1])
+
+    # mirror line below the pair
+    mirror = (MIRROR_Y - 4.4, MIRROR_Y - 3.6)
+    box(top, m["Metal2"], -11.5, mirror[0], MIRROR_X[1] + 0.975, mirror[1])
+
+    # base ballast from the base bus to the bias bar
+    rb_w, rb_l = 2.0, 1.28
+    rb_y = bias_bar[1] + 0.55
+    place(layout, top, "rppd", {"w": f"{rb_w}u", "l": f"{rb_l}u"}, -rb_w / 2, rb_y)
+    box(top, m["Metal1"], -0.3, rb_y + rb_l + 0.13, 0.3, -1.0)
+    vias(top, m["Via1"], -0.3, -1.31, 0.3, -1.0)
+    box(top, m["Metal1"], -0.98, bias_bar[0], 0.98, rb_y - 0.13)
+
+    # emitter resistor from the tail to the bottom ties
+    re_w, re_l = 2.0, 11.03
+    re_y = tail[1] - 0.5 - re_l
+    place(layout, top, "rsil", {"w": f"{re_w}u", "l": f"{re_l}u"}, -re_w / 2, re_y)
+    vias(top, m["Via1"], -0.98, re_y + re_l + 0.07, 0.98, re_y + re_l + 0.33)
+    box(top, m["Metal1"], -0.98, TIE_BOTTOM, 0.98, re_y - 0.07)
+
+    # mirror resistor beside the pair, from the bias bar down to the mirror line
+    rm_w, rm_l = 1.0, 8.14
+    rm_x = -11.5
+    rm_y = bias_bar[1] - 0.43 - rm_l
+    place(layout, top, "rppd", {"w": f"{rm_w}u", "l": f"{rm_l}u"}, rm_x, rm_y)
+    box(top, m["Metal2"], rm_x, rm_y - 0.43, rm_x + 1.0, mirror[1])
+    vias(top, m["Via1"], rm_x + 0.02, rm_y - 0.43, rm_x + 0.98, rm_y - 0.13)
+
+    # substrate ties around the cell
+    width = 2 * TIE_SIDE + 1.0
+    for y in (TIE_TOP, TIE_BOTTOM - 0.5):
+        place(layout, top, "ptap1", {"w": f"{width - 2.8:.2f}u", "l": "1u"}, -width / 2 + 1.4, y)
+    for side in (-1, 1):
+        place(layout, top, "ptap1", {"w": "1u", "l": f"{TIE_TOP - TIE_BOTTOM + 1.5:.2f}u"},
+              side * TIE_SIDE - 0.5, TIE_BOTTOM - 0.5)
+    for y in (TIE_TOP + 0.03, TIE_BOTTOM - 0.47):
+        box(top, m["Metal1"], -TIE_SIDE - 0.34, y, TIE_SIDE + 0.34, y + 0.94)
+
+    # collector feed out through the top ties
+    box(top, m["Metal2"], -0.5, COLLECTOR_BUS[1], 0.5, TIE_TOP + 1.0)
+
+    # ports
+    label(layout, top, "Metal2", "c", 0.0, TIE_TOP + 0.5)
+    label(layout, top, "Metal2", "b", RF_X[0], sum(BASE_BUS) / 2)
+    label(layout, top, "Metal1", "bias", -11.0, sum(bias_bar) / 2)
+    label(layout, top, "Metal3", "vss", -TIE_SIDE, 0.0)
+    return top
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw_stage2_core(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    top.write("build/gds/stage2_core.gds")
+
+
+if __name__ == "__main__":
+    main()
