@@ -29,15 +29,22 @@ VIA_MARGIN = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1":
 RF_PITCH = 6.7
 RF_X = [RF_PITCH * (k - 2.5) for k in range(6)]
 
-# the base bus runs straight over the base contacts, because every femtofarad on b costs
-# gain. The collector bus sits above the devices, where its stubs load only c.
+# the base bus runs just under the base contacts and clear of the emitter pads, because
+# every femtofarad on b costs gain. The collector bus sits above the devices, where its
+# stubs load only c, which costs far less.
 COLLECTOR_BUS = (4.2, 4.8)
-BASE_BUS = (-1.26, -1.055)
+BASE_BUS = (-1.9, -1.65)
+BASE_VIA = (-1.95, -1.6)
+BASE_DROP = 0.3
 EMITTER_STRAP = (-0.3, 0.3)
 BUS_HALF = RF_X[-1] + 1.0
 
-# feedback capacitor over the array centre, between the buses
-CAP_Y = 1.6
+# ballast stub between the substrate rings of the middle devices
+STUB = 0.15
+
+# feedback capacitor at the array centre on the base side, so that only its topmetal1
+# lead reaches across to the collector bus
+CAP_Y = -0.7
 
 # mirror row below the array, centred under it
 MIRROR_Y = -8.0
@@ -96,7 +103,8 @@ def draw_stage2_core(layout):
         vias(top, m["Via1"], x - 0.925, COLLECTOR_BUS[0], x + 0.925, COLLECTOR_BUS[1])
 
         # base and emitter in place
-        vias(top, m["Via1"], x - 0.975, -1.31, x + 0.975, -1.0)
+        box(top, m["Metal1"], x - BASE_DROP, BASE_BUS[0], x + BASE_DROP, -1.02)
+        vias(top, m["Via1"], x - BASE_DROP, BASE_VIA[0], x + BASE_DROP, BASE_VIA[1])
         vias(top, m["Via2"], x - 0.925, EMITTER_STRAP[0], x + 0.925, EMITTER_STRAP[1], "Via2")
 
     box(top, m["Metal2"], -BUS_HALF, COLLECTOR_BUS[0], BUS_HALF, COLLECTOR_BUS[1])
@@ -129,7 +137,7 @@ def draw_stage2_core(layout):
     for metal in ("Metal4", "Metal3"):
         box(top, m[metal], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
     for via in ("Via4", "Via3", "Via2"):
-        vias(top, m[via], -0.3, -1.31, 0.3, -1.0, via)
+        vias(top, m[via], -0.3, BASE_VIA[0], 0.3, BASE_VIA[1], via)
 
     # mirror pair, same orientation as the array and on its centre line
     for x in MIRROR_X:
@@ -155,8 +163,8 @@ def draw_stage2_core(layout):
     rb_w, rb_l = 2.0, 1.28
     rb_y = bias_bar[1] + 0.55
     place(layout, top, "rppd", {"w": f"{rb_w}u", "l": f"{rb_l}u"}, -rb_w / 2, rb_y)
-    box(top, m["Metal1"], -0.3, rb_y + rb_l + 0.13, 0.3, -1.0)
-    vias(top, m["Via1"], -0.3, -1.31, 0.3, -1.0)
+    box(top, m["Metal1"], -STUB, rb_y + rb_l + 0.13, STUB, BASE_VIA[1])
+    vias(top, m["Via1"], -STUB, BASE_VIA[0], STUB, BASE_VIA[1])
     box(top, m["Metal1"], -0.98, bias_bar[0], 0.98, rb_y - 0.13)
 
     # emitter resistor from the tail to the bottom ties
@@ -188,7 +196,7 @@ def draw_stage2_core(layout):
     box(top, m["Metal2"], -0.5, COLLECTOR_BUS[1], 0.5, TIE_TOP + 1.0)
 
     # ports
-    label(layout, top, "Metal2", "c", 0.0, TIE_TOP + 0.5)
+    label(layout, top, "Metal2", "c", 0.0, (COLLECTOR_BUS[1] + TIE_TOP) / 2)
     label(layout, top, "Metal2", "b", RF_X[0], sum(BASE_BUS) / 2)
     label(layout, top, "Metal1", "bias", -11.0, sum(bias_bar) / 2)
     label(layout, top, "Metal3", "vss", -TIE_SIDE, 0.0)
