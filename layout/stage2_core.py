@@ -17,8 +17,8 @@ LAYERS = {
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
-PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
+LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "TopMetal1": (126, 25)}
+PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "TopMetal1": (126, 2)}
 
 # vias at 0.29 um spacing, which holds in arrays of any size (V1.b1, Vn.b1)
 VIA = {"Via1": (0.19, 0.29), "Via2": (0.19, 0.29), "Via3": (0.19, 0.29),
@@ -30,13 +30,15 @@ RF_PITCH = 6.7
 RF_X = [RF_PITCH * (k - 2.5) for k in range(6)]
 
 # the base bus runs just under the base contacts and clear of the emitter pads, because
-# every femtofarad on b costs gain. The collector bus sits above the devices, where its
-# stubs load only c, which costs far less.
-COLLECTOR_BUS = (4.2, 4.8)
-BASE_BUS = (-1.9, -1.65)
-BASE_VIA = (-1.95, -1.6)
+# every femtofarad on b costs gain. The collector bus is topmetal1 above the devices,
+# thick enough for the stage current, and its stubs load only c, which costs far less.
+COLLECTOR_BUS = (3.9, 5.6)
+COLLECTOR_PAD = (4.15, 5.35)
+BASE_BUS = (-2.2, -1.95)
+BASE_VIA = (-2.25, -1.9)
 BASE_DROP = 0.3
-EMITTER_STRAP = (-0.3, 0.3)
+BASE_METAL = 3
+EMITTER_STRAP = (-0.75, 0.75)
 BUS_HALF = RF_X[-1] + 1.0
 
 # ballast stub between the substrate rings of the middle devices
@@ -51,7 +53,7 @@ MIRROR_Y = -8.0
 MIRROR_X = (-5.5, 5.5)
 
 # substrate ties
-TIE_TOP = 5.8
+TIE_TOP = 6.0
 TIE_BOTTOM = MIRROR_Y - 14.4
 TIE_SIDE = 21.2
 
@@ -99,45 +101,51 @@ def draw_stage2_core(layout):
         place(layout, top, "npn13G2", {"Nx": 1}, x, 0.0)
 
         # collector up to its bus
-        box(top, m["Metal1"], x - 0.925, 1.01, x + 0.925, COLLECTOR_BUS[1])
-        vias(top, m["Via1"], x - 0.925, COLLECTOR_BUS[0], x + 0.925, COLLECTOR_BUS[1])
+        box(top, m["Metal1"], x - 0.925, 1.01, x + 0.925, COLLECTOR_PAD[1])
+        for level in range(1, 5):
+            if level > 1:
+                box(top, m[f"Metal{level}"], x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1])
+            vias(top, m[f"Via{level}"], x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1], f"Via{level}")
+        box(top, m["Metal5"], x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1])
+        vias(top, m["TopVia1"], x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1], "TopVia1")
 
         # base and emitter in place
         box(top, m["Metal1"], x - BASE_DROP, BASE_BUS[0], x + BASE_DROP, -1.02)
-        vias(top, m["Via1"], x - BASE_DROP, BASE_VIA[0], x + BASE_DROP, BASE_VIA[1])
+        for level in range(1, BASE_METAL):
+            vias(top, m[f"Via{level}"], x - BASE_DROP, BASE_VIA[0], x + BASE_DROP, BASE_VIA[1], f"Via{level}")
+            if level > 1:
+                box(top, m[f"Metal{level}"], x - 0.4, BASE_BUS[0], x + 0.4, BASE_BUS[1])
         vias(top, m["Via2"], x - 0.925, EMITTER_STRAP[0], x + 0.925, EMITTER_STRAP[1], "Via2")
 
-    box(top, m["Metal2"], -BUS_HALF, COLLECTOR_BUS[0], BUS_HALF, COLLECTOR_BUS[1])
-    box(top, m["Metal2"], -BUS_HALF, BASE_BUS[0], BUS_HALF, BASE_BUS[1])
+    box(top, m["TopMetal1"], -BUS_HALF - 0.1, COLLECTOR_BUS[0], BUS_HALF + 0.1, COLLECTOR_BUS[1])
+    box(top, m[f"Metal{BASE_METAL}"], -BUS_HALF, BASE_BUS[0], BUS_HALF, BASE_BUS[1])
 
-    # ground strap fed from both sides
+    # ground strap on metal3 and metal4, fed from both sides. Metal4 stops short of the
+    # capacitor's bottom plate, which would otherwise load b.
     box(top, m["Metal3"], -TIE_SIDE - 0.5, EMITTER_STRAP[0], TIE_SIDE + 0.5, EMITTER_STRAP[1])
     for side in (-1, 1):
+        box(top, m["Metal4"], side * 1.6, EMITTER_STRAP[0], side * (TIE_SIDE + 0.5), EMITTER_STRAP[1])
+        for x in RF_X:
+            if x * side > 0:
+                vias(top, m["Via3"], x - 0.925, EMITTER_STRAP[0], x + 0.925, EMITTER_STRAP[1], "Via3")
         x1, x2 = side * (TIE_SIDE - 0.5), side * (TIE_SIDE + 0.5)
         box(top, m["Metal2"], x1, EMITTER_STRAP[0], x2, EMITTER_STRAP[1])
-        vias(top, m["Via2"], x1, EMITTER_STRAP[0], x2, EMITTER_STRAP[1], "Via2")
-        vias(top, m["Via1"], x1, EMITTER_STRAP[0], x2, EMITTER_STRAP[1], "Via1")
+        for via in ("Via1", "Via2", "Via3"):
+            vias(top, m[via], x1, EMITTER_STRAP[0], x2, EMITTER_STRAP[1], via)
 
     # feedback capacitor
     mim = 1.15
     place(layout, top, "cmim", {"w": f"{mim}u", "l": f"{mim}u"}, -mim / 2, CAP_Y - mim / 2)
 
-    # top plate up to the collector bus, widened to the topmetal1 minimum (TM1.a)
-    landing = (-0.32, COLLECTOR_BUS[0] - 0.01, 0.32, COLLECTOR_BUS[1] + 0.01)
-    middle = sum(COLLECTOR_BUS) / 2
-    box(top, m["TopMetal1"], -0.82, CAP_Y - 0.63, 0.82, middle + 0.63)
-    vias(top, m["TopVia1"], -0.21, middle - 0.21, 0.21, middle + 0.21, "TopVia1")
-    for metal in ("Metal5", "Metal4", "Metal3"):
-        box(top, m[metal], *landing)
-    for via in ("Via4", "Via3", "Via2"):
-        vias(top, m[via], *landing, via)
+    # top plate up into the collector bus, widened to the topmetal1 minimum (TM1.a)
+    box(top, m["TopMetal1"], -0.82, CAP_Y - 0.63, 0.82, COLLECTOR_BUS[0])
 
     # bottom plate down to the base bus
     box(top, m["Metal5"], -0.3, BASE_BUS[0], 0.3, CAP_Y)
-    for metal in ("Metal4", "Metal3"):
-        box(top, m[metal], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
-    for via in ("Via4", "Via3", "Via2"):
-        vias(top, m[via], -0.3, BASE_VIA[0], 0.3, BASE_VIA[1], via)
+    for level in range(BASE_METAL, 5):
+        if level > BASE_METAL:
+            box(top, m[f"Metal{level}"], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
+        vias(top, m[f"Via{level}"], -0.3, BASE_VIA[0], 0.3, BASE_VIA[1], f"Via{level}")
 
     # mirror pair, same orientation as the array and on its centre line
     for x in MIRROR_X:
@@ -164,7 +172,10 @@ def draw_stage2_core(layout):
     rb_y = bias_bar[1] + 0.55
     place(layout, top, "rppd", {"w": f"{rb_w}u", "l": f"{rb_l}u"}, -rb_w / 2, rb_y)
     box(top, m["Metal1"], -STUB, rb_y + rb_l + 0.13, STUB, BASE_VIA[1])
-    vias(top, m["Via1"], -STUB, BASE_VIA[0], STUB, BASE_VIA[1])
+    for level in range(1, BASE_METAL):
+        vias(top, m[f"Via{level}"], -STUB, BASE_VIA[0], STUB, BASE_VIA[1], f"Via{level}")
+        if level > 1:
+            box(top, m[f"Metal{level}"], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
     box(top, m["Metal1"], -0.98, bias_bar[0], 0.98, rb_y - 0.13)
 
     # emitter resistor from the tail to the bottom ties
@@ -192,12 +203,12 @@ def draw_stage2_core(layout):
     for y in (TIE_TOP + 0.03, TIE_BOTTOM - 0.47):
         box(top, m["Metal1"], -TIE_SIDE - 0.34, y, TIE_SIDE + 0.34, y + 0.94)
 
-    # collector feed out through the top ties
-    box(top, m["Metal2"], -0.5, COLLECTOR_BUS[1], 0.5, TIE_TOP + 1.0)
+    # collector feed out over the top ties
+    box(top, m["TopMetal1"], -0.82, COLLECTOR_BUS[1], 0.82, TIE_TOP + 1.0)
 
     # ports
-    label(layout, top, "Metal2", "c", 0.0, (COLLECTOR_BUS[1] + TIE_TOP) / 2)
-    label(layout, top, "Metal2", "b", RF_X[0], sum(BASE_BUS) / 2)
+    label(layout, top, "TopMetal1", "c", 0.0, sum(COLLECTOR_BUS) / 2)
+    label(layout, top, f"Metal{BASE_METAL}", "b", RF_X[0], sum(BASE_BUS) / 2)
     label(layout, top, "Metal1", "bias", -11.0, sum(bias_bar) / 2)
     label(layout, top, "Metal3", "vss", -TIE_SIDE, 0.0)
     return top
