@@ -29,16 +29,17 @@ VIA_MARGIN = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1":
 RF_PITCH = 6.7
 RF_X = [RF_PITCH * (k - 2.5) for k in range(6)]
 
-# the base bus runs just under the base contacts and clear of the emitter pads, because
-# every femtofarad on b costs gain. The collector bus is topmetal1 above the devices,
-# thick enough for the stage current, and its stubs load only c, which costs far less.
+# the base bus is metal3 just under the base contacts and clear of the emitter pads,
+# because every femtofarad on b costs about 0.06 dB of S21 at 60 GHz. The collector bus
+# is topmetal1 above the devices, thick enough for the 18 mA of the stage, and its
+# stubs load only c, which costs a sixth as much. The ground strap reaches further
+# towards the collector than towards the base for the same reason.
 COLLECTOR_BUS = (3.9, 5.6)
 COLLECTOR_PAD = (4.15, 5.35)
 BASE_BUS = (-2.2, -1.95)
 BASE_VIA = (-2.25, -1.9)
-BASE_DROP = 0.3
-BASE_METAL = 3
-EMITTER_STRAP = (-0.75, 0.75)
+BASE_DROP = 0.2
+EMITTER_STRAP = (-0.3, 0.75)
 BUS_HALF = RF_X[-1] + 1.0
 
 # ballast stub between the substrate rings of the middle devices
@@ -109,16 +110,17 @@ def draw_stage2_core(layout):
         box(top, m["Metal5"], x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1])
         vias(top, m["TopVia1"], x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1], "TopVia1")
 
-        # base and emitter in place
+        # base down to its bus
         box(top, m["Metal1"], x - BASE_DROP, BASE_BUS[0], x + BASE_DROP, -1.02)
-        for level in range(1, BASE_METAL):
-            vias(top, m[f"Via{level}"], x - BASE_DROP, BASE_VIA[0], x + BASE_DROP, BASE_VIA[1], f"Via{level}")
-            if level > 1:
-                box(top, m[f"Metal{level}"], x - 0.4, BASE_BUS[0], x + 0.4, BASE_BUS[1])
+        box(top, m["Metal2"], x - BASE_DROP - 0.1, BASE_BUS[0], x + BASE_DROP + 0.1, BASE_BUS[1])
+        for via in ("Via1", "Via2"):
+            vias(top, m[via], x - BASE_DROP, BASE_VIA[0], x + BASE_DROP, BASE_VIA[1], via)
+
+        # emitter up to the ground strap
         vias(top, m["Via2"], x - 0.925, EMITTER_STRAP[0], x + 0.925, EMITTER_STRAP[1], "Via2")
 
     box(top, m["TopMetal1"], -BUS_HALF - 0.1, COLLECTOR_BUS[0], BUS_HALF + 0.1, COLLECTOR_BUS[1])
-    box(top, m[f"Metal{BASE_METAL}"], -BUS_HALF, BASE_BUS[0], BUS_HALF, BASE_BUS[1])
+    box(top, m["Metal3"], -BUS_HALF, BASE_BUS[0], BUS_HALF, BASE_BUS[1])
 
     # ground strap on metal3 and metal4, fed from both sides. Metal4 stops short of the
     # capacitor's bottom plate, which would otherwise load b.
@@ -142,10 +144,9 @@ def draw_stage2_core(layout):
 
     # bottom plate down to the base bus
     box(top, m["Metal5"], -0.3, BASE_BUS[0], 0.3, CAP_Y)
-    for level in range(BASE_METAL, 5):
-        if level > BASE_METAL:
-            box(top, m[f"Metal{level}"], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
-        vias(top, m[f"Via{level}"], -0.3, BASE_VIA[0], 0.3, BASE_VIA[1], f"Via{level}")
+    box(top, m["Metal4"], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
+    for via in ("Via3", "Via4"):
+        vias(top, m[via], -0.3, BASE_VIA[0], 0.3, BASE_VIA[1], via)
 
     # mirror pair, same orientation as the array and on its centre line
     for x in MIRROR_X:
@@ -172,10 +173,9 @@ def draw_stage2_core(layout):
     rb_y = bias_bar[1] + 0.55
     place(layout, top, "rppd", {"w": f"{rb_w}u", "l": f"{rb_l}u"}, -rb_w / 2, rb_y)
     box(top, m["Metal1"], -STUB, rb_y + rb_l + 0.13, STUB, BASE_VIA[1])
-    for level in range(1, BASE_METAL):
-        vias(top, m[f"Via{level}"], -STUB, BASE_VIA[0], STUB, BASE_VIA[1], f"Via{level}")
-        if level > 1:
-            box(top, m[f"Metal{level}"], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
+    box(top, m["Metal2"], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
+    for via in ("Via1", "Via2"):
+        vias(top, m[via], -STUB, BASE_VIA[0], STUB, BASE_VIA[1], via)
     box(top, m["Metal1"], -0.98, bias_bar[0], 0.98, rb_y - 0.13)
 
     # emitter resistor from the tail to the bottom ties
@@ -208,7 +208,7 @@ def draw_stage2_core(layout):
 
     # ports
     label(layout, top, "TopMetal1", "c", 0.0, sum(COLLECTOR_BUS) / 2)
-    label(layout, top, f"Metal{BASE_METAL}", "b", RF_X[0], sum(BASE_BUS) / 2)
+    label(layout, top, "Metal3", "b", RF_X[0], sum(BASE_BUS) / 2)
     label(layout, top, "Metal1", "bias", -11.0, sum(bias_bar) / 2)
     label(layout, top, "Metal3", "vss", -TIE_SIDE, 0.0)
     return top
