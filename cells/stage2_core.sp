@@ -17,5 +17,4 @@ xrb bias b vss rppd w=2u l=1.28u  ; isolates the base from the mirror at 60 ghz
 
 * feedback
 xcf c b cap_cmim w=1.15u l=1.15u  ; smallest legal mim (mim.a, mim.f), sets k near one at the top of the range
-
 .ends stage2_core
