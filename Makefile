@@ -1,6 +1,6 @@
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-CELLS_DRAWN := stage1_core
+CELLS_DRAWN := stage1_core stage2_core
 PACKAGES := numpy scikit-rf pytest matplotlib klayout
 CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow,typical_res_fast_cap_slow,typical_res_slow_cap_fast
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -480,3 +480,23 @@ Wiring loads above their estimates (stage1_core)
    left the stage's mu at 1.016 to 1.026 and the chain's largest S11 from 57 to 64 GHz at
    -10.9 dB or lower at codes 7, 12, 24 and 31 (scratch decks at tt, slow_cold, fast_hot and
    fast at -20 C).
+
+Stage 2 gain lost to its wiring (stage2_core)
+   The schematic's wire loads could not stay in the drawn cell (LVS refuses ideal elements),
+   and the extracted core costs stage 2 about 0.3 dB of S21 at 60 GHz against the schematic
+   with its estimates (8.53 / 7.63 / 9.27 dB against 8.85 / 7.96 / 9.56 dB at code 31, tt /
+   slow_cold / fast_hot, stage bench of ``signoff/stage2_core.toml``). Its S21 moves about
+   0.06 dB a fF from base to vss, 0.35 dB a fF from collector to base and 0.01 dB a fF from
+   collector to vss. Six floorplans were drawn: buses outside the rows with stubs (9.4 fF on
+   the base), both buses over the contacts (1.12 fF from collector to base), the collector bus
+   above the array, the base bus lowered with the capacitor on the base side, the base bus on
+   Metal3 (5.6 fF, 0.35 fF), and the present one, whose TopMetal1 collector bus and wide
+   ground strap carry the 18 mA of code 31 at fast_hot for about 0.05 dB more. Seven DRC
+   faults on the way (M1.b notches, M2.c1, V1.c, M3.d and M4.d, TV1.d, an off-grid pin) were
+   mended one by one.
+
+   A larger stage 2 base inductor wins the gain back in the chain (code 31 at slow_cold
+   14.70 dB with 265 pH and 15.02 dB with 300 pH, against 14.46 dB with 249 pH, ends bench on
+   both extractions), but it lifts the low codes more than the high ones: the first step at
+   fast_hot rose to 0.503 and 0.506 dB against 0.4996 dB, and the range at slow_cold fell to
+   5.92 dB with 300 pH (sweep bench). The inductor stays at 249 pH.
