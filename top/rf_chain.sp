@@ -28,7 +28,7 @@ cwire_feed feed vss 3f
 * input
 xrreturn b_in vss vss rppd w=1u l=15.30u  ; dc return for the interstage node, which both dc blocks would leave floating
 xcin b_in in cap_cmim w=28.23u l=28.23u  ; dc block
-xlb in base ind_q12 l=265p
+xlb in base ind_q12 l=249p
 xrbs base b vss rppd w=1u l=1.40u
 xcbs base b cap_cmim w=5.22u l=5.22u
 
