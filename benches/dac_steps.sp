@@ -1,17 +1,17 @@
 silgam bias dac output currents over the 32 codes, dac alone
 
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
 vsupply vdd 0 {vdd}
 vground vss 0 0
 iref iref 0 50u
 rref_source iref 0 1meg
 
-* code pins through the logic's source resistance
-vcode0 code_source0 0 {vdd*bit0}
-vcode1 code_source1 0 {vdd*bit1}
-vcode2 code_source2 0 {vdd*bit2}
-vcode3 code_source3 0 {vdd*bit3}
-vcode4 code_source4 0 {vdd*bit4}
+* code pins through the logic's source resistance, bits taken from one swept count
+vcount count 0 0
+bcode0 code_source0 0 v = {vdd} * (floor((v(count) + 0.5) / 1) - 2 * floor((v(count) + 0.5) / 2))
+bcode1 code_source1 0 v = {vdd} * (floor((v(count) + 0.5) / 2) - 2 * floor((v(count) + 0.5) / 4))
+bcode2 code_source2 0 v = {vdd} * (floor((v(count) + 0.5) / 4) - 2 * floor((v(count) + 0.5) / 8))
+bcode3 code_source3 0 v = {vdd} * (floor((v(count) + 0.5) / 8) - 2 * floor((v(count) + 0.5) / 16))
+bcode4 code_source4 0 v = {vdd} * (floor((v(count) + 0.5) / 16) - 2 * floor((v(count) + 0.5) / 32))
 rcode0 code_source0 code0 1k
 rcode1 code_source1 code1 1k
 rcode2 code_source2 code2 1k
@@ -33,43 +33,23 @@ xdegen2 tail2 vss vss rsil w=2u l=11.03u
 
 .control
 set num_threads=1
-set least = 1e9
-set first = 1
-foreach high4 0 1
- foreach high3 0 1
-  foreach high2 0 1
-   foreach high1 0 1
-    foreach high0 0 1
-     alterparam bit4 = $high4
-     alterparam bit3 = $high3
-     alterparam bit2 = $high2
-     alterparam bit1 = $high1
-     alterparam bit0 = $high0
-     reset
-     op
-     let now1 = i(vsense1) * 1e6
-     let now2 = i(vsense2) * 1e6
-     if $first = 0
-      let step1 = now1 - $last1
-      let step2 = now2 - $last2
-      if step1 < $least
-       set least = "$&step1"
-      end
-      if step2 < $least
-       set least = "$&step2"
-      end
-     else
-      echo "# code 0: out1 $&now1 ua, out2 $&now2 ua, out1 at $&v(out1) v, out2 at $&v(out2) v"
-     end
-     set first = 0
-     set last1 = "$&now1"
-     set last2 = "$&now2"
-    end
-   end
-  end
- end
+dc vcount 0 31 1
+let out1_ua = i(vsense1) * 1e6
+let out2_ua = i(vsense2) * 1e6
+let step1 = out1_ua[1,31] - out1_ua[0,30]
+let step2 = out2_ua[1,31] - out2_ua[0,30]
+let least = vecmin(step1)
+if vecmin(step2) < least
+ let least = vecmin(step2)
 end
-echo "# code 31: out1 $&now1 ua, out2 $&now2 ua, out1 at $&v(out1) v, out2 at $&v(out2) v"
-echo "step_min_ua = $least"
+let first1 = out1_ua[0]
+let first2 = out2_ua[0]
+let last1 = out1_ua[31]
+let last2 = out2_ua[31]
+let widest1 = vecmax(step1)
+let widest2 = vecmax(step2)
+echo "# code 0: out1 $&first1 ua, out2 $&first2 ua; code 31: out1 $&last1 ua, out2 $&last2 ua"
+echo "# largest steps: out1 $&widest1 ua, out2 $&widest2 ua"
+echo "step_min_ua = $&least"
 .endc
 .end

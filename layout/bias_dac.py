@@ -18,10 +18,10 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "vi
           "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0),
           "metal3_pin": (30, 2), "metal3_text": (30, 25)}
 
-# unit cells of each array, in fingers
+# fingers of a unit cell: one lsb of output 1, one lsb of output 2, and the gate lines' diodes
 UNIT_FINGERS = {1: 4, 2: 13, "line": 20}
-ROW_LENGTH = 320.0
 CELL_GAP = 1.0
+HBT_Y = 3.4
 TRACK_SPACE = 0.4
 SIGNAL_TRACK = 0.4
 POWER_TRACK = 2.0
@@ -64,9 +64,9 @@ def read_devices():
         line = line.split(";")[0].split()
         if not line or not line[0].startswith("x"):
             continue
-        name, model = line[0][1:], line[5] if line[5].startswith("sg13") or line[5].startswith("npn") else line[4]
         params = dict(item.split("=") for item in line if "=" in item)
-        devices[name] = {"nets": line[1:5], "model": model, **params}
+        model = next(item for item in line if item.startswith(("sg13", "npn", "rppd")))
+        devices[line[0][1:]] = {"nets": line[1:5], "model": model, **params}
     return devices
 
 
@@ -122,7 +122,7 @@ class Kit:
 def place_mos(kit, drawing, x, item, supply, tap_y):
     """One MOS cell at x, activ from y = 0 up to its finger width; returns its right edge."""
     finger, fingers = item["finger"], item["ng"]
-    cell = kit.pcell(item["kind"], w=f"{finger * fingers:.4f}u", l=f"{item['l']:g}u", ng=fingers)
+    cell = kit.pcell(item["kind"], w=f"{finger * fingers:.4f}u", l=f"{item['l']:g}u", ng=str(fingers))
     drawing.instances.append((cell, x))
     strips = sorted({(left + right) / 2000 for left, bottom, right, top in kit.rects(cell, "metal1")
                      if top - bottom == nm(finger) and right - left == 160})
@@ -159,7 +159,7 @@ def place_mos(kit, drawing, x, item, supply, tap_y):
     for c in centres:
         drawing.rect("cont", c - 0.08, -0.42, c + 0.08, -0.26)
     drawing.rect("metal1", centres[0] - 0.25, -0.47, centres[-1] + 0.25, -0.21)
-    gate_x = centres[middle if fingers > 1 else 0]
+    gate_x = centres[middle]
     drawing.via("via1", gate_x, -0.34)
     drawing.pad(gate_x, -0.34)
     drawing.pin(gate_x, -0.34, item["gate"], "down")
@@ -168,7 +168,7 @@ def place_mos(kit, drawing, x, item, supply, tap_y):
 
 def place_npn(kit, drawing, x, item):
     """One npn13G2 with its emitter centre at height HBT_Y; returns its right edge."""
-    cell = kit.pcell("npn13G2", Nx=item["nx"])
+    cell = kit.pcell("npn13G2", Nx=str(item["nx"]))
     origin = x + 3.35
     drawing.instances.append((cell, origin, HBT_Y))
     strips = kit.rects(cell, "metal1")
@@ -197,9 +197,6 @@ def place_rppd(kit, drawing, x, item):
         drawing.pad(middle, y)
         drawing.pin(middle, y, net, direction)
     return origin_x + item["w"] + 0.2
-
-
-HBT_Y = 3.4
 
 
 def build_row(kit, items, kind):
@@ -294,21 +291,18 @@ def draw_bias_dac(layout):
         switches += mos(f"on{output}o")
         for bit in range(5):
             switches += mos(f"on{output}_{bit}") + mos(f"off{output}_{bit}")
-    rows.append((drivers_p + switches, "pmos"))
+    rows.append((switches + drivers_p, "pmos"))
 
-    for output, count in ((1, 2), (None, 5), (2, 4)):
-        if output is None:
-            groups = [mos("bias", UNIT_FINGERS["line"]), mos("ptat", UNIT_FINGERS["line"])]
-            for cells in fold(interleave(groups), count):
-                rows.append((cells, "pmos"))
-            continue
-        unit = UNIT_FINGERS[output]
-        names = [f"offset{output}_bias", f"offset{output}_ptat", f"keep{output}"]
-        names += [f"bit{output}_{bit}" for bit in range(5)]
-        groups = [mos(name, unit) for name in names]
-        finger = groups[-1][0]["finger"]
+    # output arrays with dummies at the row ends, the gate lines' diodes between them
+    arrays = {output: [f"offset{output}_bias", f"offset{output}_ptat", f"keep{output}"] +
+              [f"bit{output}_{bit}" for bit in range(5)] for output in (1, 2)}
+    arrays["line"] = ["bias", "ptat"]
+    for array, count in ((1, 2), ("line", 5), (2, 4)):
+        unit = UNIT_FINGERS[array]
+        groups = [mos(name, unit) for name in arrays[array]]
+        ends = [dummy(unit, groups[-1][0]["finger"])] if array != "line" else []
         for cells in fold(interleave(groups), count):
-            rows.append(([dummy(unit, finger)] + cells + [dummy(unit, finger)], "pmos"))
+            rows.append((ends + cells + ends, "pmos"))
 
     # rows stacked with their channels
     drawings, y, tracks = [], 0.0, {}
@@ -357,10 +351,12 @@ def draw_bias_dac(layout):
             for cy in (py, target):
                 add("via2", box(px - VIA / 2, cy - VIA / 2, px + VIA / 2, cy + VIA / 2))
             add("metal3", box(px - STUB / 2, min(py, target) - 0.145, px + STUB / 2, max(py, target) + 0.145))
-        for net, centre in list(lower_tracks.items()) + list(upper_tracks.items()):
-            half = track_width(net) / 2
-            start = left_trunks[net][0] if net in left_trunks else -1.2
-            add("metal2", box(start, centre + offset - half, trunks[net][1], centre + offset + half))
+        for tracks_of, direction in ((lower_tracks, "down"), (upper_tracks, "up")):
+            for net, centre in tracks_of.items():
+                half = track_width(net) / 2
+                start = min(px for px, _, pin_net, way in drawing.pins if pin_net == net and way == direction) - 0.5
+                start = left_trunks[net][0] if net in left_trunks else start
+                add("metal2", box(start, centre + offset - half, trunks[net][1], centre + offset + half))
 
     for net, centres in tracks.items():
         spans = [trunks[net]] + ([left_trunks[net]] if net in left_trunks else [])
