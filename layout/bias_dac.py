@@ -318,8 +318,8 @@ def draw_bias_dac(layout):
             tracks.setdefault(net, []).append(centre + offset)
         y = offset + roof + 0.6 - TRACK_SPACE
 
-    right = max(drawing.end for drawing, *_ in drawings) + 4.0
-    trunks, x = {}, right
+    edge = max(drawing.end for drawing, *_ in drawings)
+    trunks, x = {}, edge + 4.0
     for net in sorted(tracks, key=lambda n: (n not in POWER, n)):
         width = 3.0 if net in POWER else 1.0
         trunks[net] = (x, x + width)
@@ -338,23 +338,26 @@ def draw_bias_dac(layout):
                 cy = (y0 + y1) / 2 + (j - (rows_count - 1) / 2) * 0.5
                 add(layer, box(cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2))
 
+    # rows flush right, so the tracks of short rows stay short
     for drawing, offset, lower_tracks, upper_tracks in drawings:
-        shift = db.Trans(0, nm(offset))
+        slide = edge - drawing.end
+        shift = db.Trans(nm(slide), nm(offset))
         for layer, shape in drawing.shapes:
             add(layer, shape.transformed(shift))
         for cell, *place in drawing.instances:
             px, py = place if len(place) == 2 else (place[0], 0.0)
-            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(px), nm(py + offset))))
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(px + slide), nm(py + offset))))
         for px, py, net, direction in drawing.pins:
             target = (lower_tracks if direction == "down" else upper_tracks)[net] + offset
-            py += offset
+            px, py = px + slide, py + offset
             for cy in (py, target):
                 add("via2", box(px - VIA / 2, cy - VIA / 2, px + VIA / 2, cy + VIA / 2))
             add("metal3", box(px - STUB / 2, min(py, target) - 0.145, px + STUB / 2, max(py, target) + 0.145))
         for tracks_of, direction in ((lower_tracks, "down"), (upper_tracks, "up")):
             for net, centre in tracks_of.items():
                 half = track_width(net) / 2
-                start = min(px for px, _, pin_net, way in drawing.pins if pin_net == net and way == direction) - 0.5
+                start = slide - 0.5 + min(px for px, _, pin_net, way in drawing.pins
+                                          if pin_net == net and way == direction)
                 start = left_trunks[net][0] if net in left_trunks else start
                 add("metal2", box(start, centre + offset - half, trunks[net][1], centre + offset + half))
 
