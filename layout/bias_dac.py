@@ -49,8 +49,8 @@ class Drawing:
     def via(self, layer, x, y):
         self.rect(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
-    def pad(self, x, y, metal="metal2", width=0.5, height=0.3):
-        self.rect(metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    def pad(self, x, y, width=0.5, height=0.3):
+        self.rect("metal2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def pin(self, x, y, net, direction):
         self.pins.append((x, y, net, direction))
@@ -304,7 +304,9 @@ def draw_bias_dac(layout):
         for cells in fold(interleave(groups), count):
             rows.append((ends + cells + ends, "pmos"))
 
-    # rows stacked with their channels
+    # rows stacked with their channels. Every pin rises or falls on a metal3 stub to its net's
+    # metal2 track in the channel above or below its row, and the tracks end on metal3 trunks
+    # beside the rows, so no wire crosses another on its own layer.
     drawings, y, tracks = [], 0.0, {}
     for items, kind in rows:
         drawing = build_row(kit, items, kind)
