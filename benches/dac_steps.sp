@@ -54,8 +54,8 @@ set num_threads=1
 dc vcount 0 31 0.1
 set least = 1e9
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
- let settled = $code * 10
- set index = "$&settled"
+ let point = $code * 10
+ set index = "$&point"
  let now1 = i(vsense1)[$index] * 1e6
  let now2 = i(vsense2)[$index] * 1e6
  if $code > 0
