@@ -113,12 +113,6 @@ def cell():
                    "keeps the dump diode near the output voltage at code 31"),
             f"xdiode{output} sink{output} sink{output} vss vss npn13G2 Nx=2 ; holds the dumped tails near the output",
         ]
-    lines += ["", "* estimated wire loads", "cwire_bias bias vss 60f", "cwire_ptat ptat vss 30f",
-              "cwire_widlar widlar vss 10f", "cwire_iref iref vss 20f",
-              "cwire_out1 out1 vss 30f", "cwire_out2 out2 vss 30f",
-              "cwire_sink1 sink1 vss 20f", "cwire_sink2 sink2 vss 20f"]
-    lines += [f"cwire_on{bit} on{bit} vss 10f" for bit in range(5)]
-    lines += [f"cwire_dump_gate{bit} dump{bit} vss 10f" for bit in range(5)]
     lines += ["", ".ends bias_dac"]
     return "\n".join(lines) + "\n"
 
