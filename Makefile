@@ -1,11 +1,11 @@
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-CELLS_DRAWN := stage1_core stage2_core
+CELLS_DRAWN := stage1_core stage2_core bias_dac
 PACKAGES := numpy scikit-rf pytest matplotlib klayout
 CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow,typical_res_fast_cap_slow,typical_res_slow_cap_fast
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout rules trim unit test plots crossings clean
+.PHONY: all setup rtl layout pex rules trim unit test plots crossings clean
 
 all: rtl
 
@@ -21,6 +21,12 @@ build/rtl/silgam_trim: rtl/silgam_trim.sv
 layout: setup
 	for cell in $(CELLS_DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 
+# magic's extraction of the dac with its mos fingers joined, which the benches of silgam.toml simulate
+pex: layout
+	rm -f build/pex/bias_dac.spice
+	signoff extract layout/magic.toml bias_dac
+	$(PYTHON) layout/merge_fingers.py build/extracted/bias_dac.spice build/pex/bias_dac.spice
+
 # measured on the drawn cells and printed; signoff's drc judges the same rules
 rules: layout
 	$(PYTHON) layout/measure_rules.py $(CELLS_DRAWN:%=build/gds/%.gds)
@@ -31,7 +37,7 @@ trim: rtl
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit rules
+test: rtl unit rules pex
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 plots: setup

@@ -12,8 +12,8 @@ SWITCH_W_PER_UNIT = 4.0
 # output: units of I0 on each gate line, and units per LSB (Iu) on the fixed line
 OUTPUTS = {1: {"offset": {"bias": 3.85, "ptat": 7.36}, "lsb": 0.46},
            2: {"offset": {"bias": 38.16, "ptat": 4.52}, "lsb": 1.586}}
-# the law is steepest at code 0, so bit 0 is drawn 2 % short to even its step with the next
-FIRST_BIT_WEIGHT = 0.98
+# the law is steepest at code 0, so bit 0 is drawn 4 % short to even its step with the next
+FIRST_BIT_WEIGHT = 0.96
 KEEP_ALIVE_UNITS = 2
 BIAS_UNITS = 100
 SINK_RATIO = 32
