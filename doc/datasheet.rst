@@ -9,9 +9,11 @@ reference port terminated in 50 ohm feed a matched pair of HBT detectors, and a 
 comparator tells the successive-approximation logic whether the output is above the
 reference. After the search the code stays on its pins.
 
-Every figure in this datasheet comes from ngspice simulation of the schematic, with
-estimated wire loads; no block is drawn yet. Each figure names the sign-off bench that made
-it.
+Every figure in this datasheet comes from ngspice simulation. The core (both gain stages
+and the bias DAC) is drawn, and the section on layout gives the figures of the whole chip
+with the core's capacitance extraction. The performance table, the trim budget and the
+crossings were run on the schematic with estimated wire loads before the core was drawn,
+and say so. Each figure names the sign-off bench that made it.
 
 Operating conditions
 --------------------
@@ -95,11 +97,13 @@ A new trim needs a new reset, because the zero is taken only after reset.
 Performance
 -----------
 
-The figures below are from the schematic at the three sign-off corners (tt: 1.2 V, 27 C;
-slow_cold: 1.08 V, -20 C, slow devices and passives; fast_hot: 1.32 V, 85 C, fast devices and
-passives). They come from one run of ``signoff sim signoff/silgam.toml trim ends stages noise
-startup tester sweep --corner tt,slow_cold,fast_hot`` and one of the offset bench at the same
-corners with 10 samples, on the design as it stands in this revision. Limits are the
+The figures below are from the schematic with estimated wire loads, before the core was
+drawn, at the three sign-off corners (tt: 1.2 V, 27 C; slow_cold: 1.08 V, -20 C, slow devices
+and passives; fast_hot: 1.32 V, 85 C, fast devices and passives). They come from one run of
+``signoff sim signoff/silgam.toml trim ends stages noise startup tester sweep --corner
+tt,slow_cold,fast_hot`` and one of the offset bench at the same corners with 10 samples, on
+the revision before the layout. The same rows with the drawn core are in the section on
+layout below. Limits are the
 specification's, and the project's own rows are marked.
 
 .. list-table::
@@ -397,6 +401,95 @@ and step miss there. Slow devices with fast passives end the search at code 31 w
 12.29 dB, and their noise figure is 7.67 dB. Resistors and capacitors at opposite corners
 leave 5.93 dB of range. The search took 11 cycles and the zero held (drift at most
 0.010 dB) at every crossing.
+
+Layout
+------
+
+Both gain stages and the bias DAC are drawn from the kit's PCells by short KLayout scripts
+(``layout/CELL.py``, ``make layout``), pass the kit's DRC and LVS, and are simulated in every
+bench from their capacitance extraction. The DAC's extraction is Magic's with the fingers of
+each MOS array joined again (``make pex``), because Magic writes each finger as its own
+device. The inductors, the detector pair, the comparator, the tap, the reference port and the
+DC blocks are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Extracted wiring
+     - Own row, tt / slow_cold / fast_hot
+   * - stage1_core
+     - 20,602
+     - 237 fF
+     - stage mu 1.023 / 1.026 / 1.020
+   * - stage2_core
+     - 1,302
+     - 31 fF
+     - stage mu 1.056 / 1.064 / 1.048
+   * - bias_dac
+     - 157,809
+     - 8.7 pF
+     - least step 7.10 / 6.28 / 7.54 uA
+
+.. image:: layout_stage1_core.png
+
+.. image:: layout_stage2_core.png
+
+.. image:: layout_bias_dac.png
+
+Stage 1 is an RF row of four Nx=1 HBTs with their collector and base buses fed from the
+centre, a vss shield between the buses, the feedback capacitor between them, the mirror row
+above with the same centroid, and the two 73 um capacitors of the thermal lead on either side.
+Stage 2 has six Nx=1 HBTs abutted on their substrate rings, its collector bus on TopMetal1
+and the mirror pair below the array. The DAC places its unit sources in arrays with each
+source spread along its rows and a dummy at both ends of every row.
+
+The drawn wiring is heavier than the schematic's estimates (about 5 fF at each stage's base
+and 6 to 13 fF at its collector, against 2 and 3 fF), which costs each stage 0.3 to 0.4 dB
+of S21 at 60 GHz. Stage 1's base and collector inductors were retuned to 200 and 600 pH for
+it, and bit 0 of the DAC is drawn 4 % short, because the first step grew with the layout.
+With the drawn core, the clean-clone run of ``.ci/run`` gives these figures (tt /
+slow_cold / fast_hot; the full table is in the README):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted core
+   * - S21 after trim (function)
+     - 12.5 to 15.5 dB
+     - 14.02 / 14.21 / 13.60
+   * - S21 at the chosen code, 5 samples
+     - 12.5 to 15.5 dB
+     - 13.69 to 14.37 over the 15 samples
+   * - Largest S11, 57 to 64 GHz
+     - at most -7 dB
+     - -14.6 / -11.0 / -15.6
+   * - DAC range and largest step
+     - at least 6 dB, at most 0.5 dB
+     - 6.42 / 6.27 / 6.79 dB, 0.485 / 0.488 / 0.494 dB
+   * - Least k and mu, 1 to 200 GHz
+     - above 1
+     - k 3.52, mu 1.022
+   * - Code 31, mean less 3 sigma (own row)
+     - at least 15 dB
+     - 15.71 / 14.25 (missed) / 16.78
+   * - Settling at the decision (own row)
+     - at most 0.1 dB
+     - 0.023 / 0.055 / 0.064
+   * - Tester sensitivity (own row)
+     - at most 0.4 dB
+     - 0.32 / 0.37 / 0.28
+   * - DC power at the trimmed code
+     - at most 32 mW
+     - 20.3 mW at tt
+
+The trimmed code is 15 at tt, 29 at slow_cold and 9 at fast_hot. At slow devices and 85 C
+the search ends at code 31 with 12.21 to 12.29 dB over 5 samples (function_hot_slow,
+missed). The tester's source match moves the trim more than on the schematic (0.37 dB
+against 0.24 dB at slow_cold, tester bench), which has not been traced to its cause yet.
 
 Curves
 ------

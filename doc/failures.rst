@@ -500,3 +500,28 @@ Stage 2 gain lost to its wiring (stage2_core)
    both extractions), but it lifts the low codes more than the high ones: the first step at
    fast_hot rose to 0.503 and 0.506 dB against 0.4996 dB, and the range at slow_cold fell to
    5.92 dB with 300 pH (sweep bench). The inductor stays at 249 pH.
+
+Bias DAC layout (bias_dac)
+   The first DRC of the DAC found 43 M2.d errors (drain rails of single-finger devices of
+   0.4 by 0.3 um, under 0.144 um2, now 0.5 um long) and 1392 V2.b1 errors (via2 arrays at
+   0.22 um where the tracks meet the trunks, now at a 0.5 um pitch). LVS then found iref,
+   out1, out2 and vdd shorted, because the drawing script read each device's model from the
+   bulk column and drew every MOS as NMOS. The script was mended.
+
+   Magic writes each finger of a MOS array as its own device, 2,343 of them for the DAC. The
+   DAC's own bench took 5 min 20 s a corner with an operating point for each of the 32 codes,
+   and hung in gmin stepping at fast_hot ('temperature limiting function received NaN' from
+   the HBT loads). It now sweeps a count in one DC run with each bit ramping between codes,
+   HBT loads with ``selft=0`` and ``rshunt=1e12``. In the chain, the ends bench took 38.9 s
+   against about 2 s on the schematic, and the trim decks would have gone far over their
+   budget, so ``make pex`` joins the fingers of each array again (``layout/merge_fingers.py``,
+   66 devices, every capacitor kept) and the benches simulate that netlist through the cell's
+   ``extracted`` key. It gave the same S21 as Magic's netlist within 0.001 dB at tt (ends
+   bench), and a trim run at tt took 178 CPU-s.
+
+   The extracted DAC lines are much heavier than the estimates (4.19 pF on the bias gate line
+   against 60 fF, 1.29 pF on the PTAT line against 30 fF, 63 and 97 fF on the outputs against
+   30 fF). Settling at the decision stays within its row (trim bench, see the performance
+   table), because the gate lines are driven hard. With both stages and the DAC drawn, the
+   first step at fast_hot reached 0.4995 dB (sweep bench), so bit 0 is now drawn 4 % short
+   instead of 2 %, which gives 0.494 dB.

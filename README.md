@@ -7,8 +7,10 @@ reference port, and a StrongARM comparator and a successive-approximation search
 SystemVerilog set the bias code of both stages until the gain is 14 dB. The code then stays
 on pins.
 
-Everything here is transistor level and signed off by simulation in ngspice. No block is
-drawn yet, so every figure below comes from the schematic.
+Everything here is transistor level and signed off by simulation in ngspice. The core (both
+gain stages and the bias DAC) is drawn from the kit's PCells, passes DRC and LVS, and every
+bench simulates its capacitance extraction. The inductors, the detector pair, the comparator
+and the chip's passives are not drawn, and are simulated from their schematics.
 
 ## Block diagram
 
@@ -27,10 +29,10 @@ ref_in --[50 ohm rppd, pad tuned]-----------|------------------> detector B --+ 
 
 | Block | File | Ports |
 |---|---|---|
-| Stage 1 Gmax core | `cells/stage1_core.sp` | `b c bias vss` |
-| Stage 2 Gmax core | `cells/stage2_core.sp` | `b c bias vss` |
+| Stage 1 Gmax core, drawn by `layout/stage1_core.py` | `cells/stage1_core.sp` | `b c bias vss` |
+| Stage 2 Gmax core, drawn by `layout/stage2_core.py` | `cells/stage2_core.sp` | `b c bias vss` |
 | Lumped inductor, Q = 12 at 60 GHz | `cells/ind_q12.sp` | `a b` |
-| Bias current DAC | `cells/bias_dac.sp`, written by `cells/make_bias_dac.py` | `iref code4 code3 code2 code1 code0 out1 out2 vdd vss` |
+| Bias current DAC, drawn by `layout/bias_dac.py` | `cells/bias_dac.sp`, written by `cells/make_bias_dac.py` | `iref code4 code3 code2 code1 code0 out1 out2 vdd vss` |
 | Detector pair with auto-zero | `cells/detector_pair.sp` | `a_in b_in a_out b_out zero vdd vss` |
 | StrongARM comparator | `cells/comparator.sp` | `inp inn clk high vdd vss` |
 | Gain chain with matching | `top/rf_chain.sp` | `rf_in rf_out bias1 bias2 vdd vss` |
@@ -39,60 +41,72 @@ ref_in --[50 ohm rppd, pad tuned]-----------|------------------> detector B --+ 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from one run of
-`signoff sim signoff/silgam.toml trim ends stages noise startup tester sweep --corner
-tt,slow_cold,fast_hot` and one of the offset bench with 10 samples at the same corners, on
-this revision (tt: 1.2 V, 27 C; slow_cold: 1.08 V, -20 C; fast_hot: 1.32 V, 85 C). Where a
-row asks for mismatch, the figure is the range of the samples or the mean plus or minus
-3 sigma, as the row states. The rows marked *own* are the project's own rows in
+Every figure below is from the clean-clone run of `.ci/run` on this revision, with both gain
+stages and the bias DAC simulated from their capacitance extraction and every other block
+from its schematic (tt: 1.2 V, 27 C; slow_cold: 1.08 V, -20 C; fast_hot: 1.32 V, 85 C).
+Where a row asks for mismatch, the figure is the range of the samples or the mean plus or
+minus 3 sigma, as the row states. The rows marked *own* are the project's own rows in
 `signoff/silgam.toml`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | function_typical | 12.5 to 15.5 dB | 14.02 |  |  | trim | met |
-| function | 12.5 to 15.5 dB | 14.02 | 14.24 | 13.65 | trim | met |
-| s21_trimmed, 5 samples | 12.5 to 15.5 dB | 13.91 to 14.06 | 14.09 to 14.37 | 13.55 to 13.94 | trim | met |
+| function | 12.5 to 15.5 dB | 14.02 | 14.21 | 13.60 | trim | met |
+| s21_trimmed, 5 samples | 12.5 to 15.5 dB | 14.02 to 14.19 | 14.22 to 14.37 | 13.69 to 13.83 | trim | met |
 | search_cycles, 5 samples | at most 16 | 11 | 11 | 11 | trim | met |
-| s11, 57 to 64 GHz | at most -7 dB | -15.5 | -10.6 | -17.0 | trim | met |
-| power | at most 32 mW | 19.3 |  |  | trim | met |
-| vce_peak, at 1.32 V | at most 1.55 V | 1.396 | 1.393 | 1.397 | trim | met |
-| stability_k, 1 to 200 GHz | above 1 | 3.81 | 3.55 | 3.86 | sweep | met |
+| s11, 57 to 64 GHz | at most -7 dB | -14.6 | -11.0 | -15.6 | trim | met |
+| power | at most 32 mW | 20.3 |  |  | trim | met |
+| vce_peak, at 1.32 V | at most 1.55 V | 1.387 | 1.384 | 1.386 | trim | met |
+| stability_k, 1 to 200 GHz | above 1 | 3.75 | 3.52 | 3.85 | sweep | met |
 | stability_mu, 1 to 200 GHz | above 1 | 1.022 | 1.022 | 1.022 | sweep | met |
-| dac_range | at least 6 dB | 6.24 | 6.15 | 6.53 | sweep | met |
-| dac_step | at most 0.5 dB | 0.485 | 0.492 | 0.488 | sweep | met |
-| dac_monotonic | at least 0 dB | 0.061 | 0.061 | 0.060 | sweep | met |
-| stage1_stability | above 1 | 1.021 | 1.024 | 1.018 | stages | met |
+| dac_range | at least 6 dB | 6.42 | 6.27 | 6.79 | sweep | met |
+| dac_step | at most 0.5 dB | 0.485 | 0.488 | 0.494 | sweep | met |
+| dac_monotonic | at least 0 dB | 0.064 | 0.063 | 0.064 | sweep | met |
+| stage1_stability | above 1 | 1.023 | 1.026 | 1.020 | stages | met |
 | stage2_stability | above 1 | 1.056 | 1.064 | 1.048 | stages | met |
-| startup, after 1 us | at most 2 % | 0.058 | 0.063 | 0.117 | startup | met |
-| noise_figure | at most 7 dB | 6.44 | 6.57 | 6.50 | noise | met |
-| stage1_gmax (stretch) | within 3 dB | 13.9 | 12.7 | 15.1 | stages | missed, pending |
-| stage2_gmax (stretch) | within 3 dB | 13.3 | 12.3 | 14.4 | stages | missed, pending |
+| startup, after 1 us | at most 2 % | 0.060 | 0.064 | 0.121 | startup | met |
+| noise_figure | at most 7 dB | 6.49 | 6.64 | 6.54 | noise | met |
+| stage1_gmax (stretch) | within 3 dB | 14.0 | 12.8 | 15.3 | stages | missed, pending |
+| stage2_gmax (stretch) | within 3 dB | 13.5 | 12.6 | 14.6 | stages | missed, pending |
 | model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route |  |  |  |  | model, logic, flow | not built, pending |
-| function_cold_fast (own, fast at -20 C) | 12.5 to 15.5 dB |  |  | 13.34 | trim | met |
-| vce_peak_cold_fast (own, fast at -20 C) | at most 1.55 V |  |  | 1.477 | trim | met |
-| function_hot_slow (own, slow at 85 C, 5 samples) | 12.5 to 15.5 dB |  | 12.46 to 12.59 |  | trim | missed, pending |
-| settle (own, step 16 to 8) | at most 0.1 dB | 0.002 | 0.028 | 0.077 | trim | met |
-| settle_cold_fast (own, fast at -20 C) | at most 0.1 dB |  |  | 0.265 | trim | missed, pending |
-| stability_k_cold_fast, stability_mu_cold_fast (own) | above 1 |  |  | 2.90, 1.022 | sweep | met |
-| dac_range_cold_high (own, slow at 1.32 V) | at least 6 dB |  | 5.59 |  | sweep | missed, pending |
-| dac_step_hot_low (own, fast at 1.08 V) | at most 0.5 dB |  |  | 0.5001 | sweep | missed, pending |
-| stage1/2_stability_cold_fast (own) | above 1 |  |  | 1.015, 1.036 | stages | met |
-| code0_gain (own, mean + 3 sigma, 10 samples) | at most 13 dB | 10.89 | 9.47 | 11.75 | ends | met |
-| code31_gain (own, mean - 3 sigma, 10 samples) | at least 15 dB | 16.17 | 14.71 | 17.26 | ends | missed at slow_cold, pending |
-| code31_gain_hot_slow (own, slow at 85 C, 10 samples) | at least 15 dB |  | 12.39 |  | ends | missed, pending |
-| code16_gain_cold_fast (own, fast at -20 C) | at most 17 dB |  |  | 17.86 | ends | missed, pending |
-| tester_sensitivity (own) | at most 0.4 dB | 0.19 | 0.24 | 0.15 | tester | met |
-| balance_spread (own, sigma of 30 samples) | at most 0.083 dB | 0.054 | 0.055 | 0.054 | balance | met |
+| function_cold_fast (own, fast at -20 C) | 12.5 to 15.5 dB |  |  | 13.47 | trim | met |
+| vce_peak_cold_fast (own, fast at -20 C) | at most 1.55 V |  |  | 1.460 | trim | met |
+| function_hot_slow (own, slow at 85 C, 5 samples) | 12.5 to 15.5 dB |  | 12.21 to 12.29 |  | trim | missed, pending |
+| settle (own, step 16 to 8) | at most 0.1 dB | 0.023 | 0.055 | 0.064 | trim | met |
+| settle_cold_fast (own, fast at -20 C) | at most 0.1 dB |  |  | 0.245 | trim | missed, pending |
+| stability_k_cold_fast, stability_mu_cold_fast (own) | above 1 |  |  | 2.96, 1.022 | sweep | met |
+| dac_range_cold_high (own, slow at 1.32 V) | at least 6 dB |  | 5.71 |  | sweep | missed, pending |
+| dac_step_hot_low (own, fast at 1.08 V) | at most 0.5 dB |  |  | 0.508 | sweep | missed, pending |
+| stage1/2_stability_cold_fast (own) | above 1 |  |  | 1.016, 1.036 | stages | met |
+| code0_gain (own, mean + 3 sigma, 10 samples) | at most 13 dB | 10.19 | 8.84 | 10.99 | ends | met |
+| code31_gain (own, mean - 3 sigma, 10 samples) | at least 15 dB | 15.71 | 14.25 | 16.78 | ends | missed at slow_cold, pending |
+| code31_gain_hot_slow (own, slow at 85 C, 10 samples) | at least 15 dB |  | 12.13 |  | ends | missed, pending |
+| code16_gain_cold_fast (own, fast at -20 C) | at most 17 dB |  |  | 17.17 | ends | missed, pending |
+| tester_sensitivity (own) | at most 0.4 dB | 0.32 | 0.37 | 0.28 | tester | met |
+| balance_spread (own, sigma of 30 samples) | at most 0.083 dB | 0.048 | 0.048 | 0.048 | balance | met |
 | offset (own, 3 sigma, 10 samples) | -0.2 to 0.2 dB | -0.259 / +0.263 | -0.214 / +0.282 | -0.313 / +0.245 | offset | missed, pending |
 | hold_drift (own, over 2 us, 10 samples) | at most 0.05 dB | 0.006 | 0.005 | 0.007 | offset | met |
 
-The trimmed code is 12 at tt, 24 at slow_cold and 7 at fast_hot. A trim run took 126 to
-173 CPU-seconds in that run (the bench prints its own ngspice CPU time), against a budget of
-3 minutes. The crossings of process, supply, temperature and passives are in the datasheet.
+The drawn cells have their own configurations of kind analog, each with one locked row on
+the cell alone, simulated from its extraction in the same run. All three pass DRC, LVS and
+their rows (SIGNOFF PASS), and both planted faults are caught.
 
-`.ci/run` in a clean clone, with an empty HOME, ended with SIGNOFF OPEN (every failure on the
-pending list) in 18.4 minutes on 8 cores that three other jobs shared, and its user time,
-which holds the whole `signoff run`, was 112.2 CPU-minutes against a budget of 120.
+| Cell | Area | Wiring | Row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| stage1_core | 20,602 um2 | 237 fF | stage1_stability (stage alone, mu, codes 0 and 31) | 1.023 | 1.026 | 1.020 |
+| stage2_core | 1,302 um2 | 31 fF | stage2_stability (stage alone, mu, codes 0 and 31) | 1.056 | 1.064 | 1.048 |
+| bias_dac | 157,809 um2 | 8.7 pF | dac_monotonic (least step of either output, uA) | 7.10 | 6.28 | 7.54 |
+
+The trimmed code is 15 at tt, 29 at slow_cold and 9 at fast_hot. A trim run took 137 to
+189 CPU-seconds in that run (the bench prints its own ngspice CPU time), against a budget of
+3 minutes, which the three nominal runs, with their settling decks, miss by up to 9 s. The
+crossings of process, supply, temperature and passives are in the datasheet; they were run on
+the schematic before the core was drawn.
+
+`.ci/run` in a clean clone, with an empty HOME, ended with SIGNOFF OPEN for silgam (every
+failure on the pending list) and SIGNOFF PASS for the three drawn cells, in 16.4 minutes on
+8 cores, and its user time, which holds every `signoff run`, was 117.8 CPU-minutes against a
+budget of 120.
 
 ## Sign-off
 
@@ -106,9 +120,12 @@ yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make setup` | Installs the Python packages that the benches and tests import (numpy, scikit-rf, pytest, matplotlib) |
+| `make setup` | Installs the Python packages that the benches and tests import (numpy, scikit-rf, pytest, matplotlib, klayout) |
+| `make layout` | Draws the three core cells into `build/gds/CELL.gds`, each with its own KLayout script under `layout/` (run by `$PYTHON_EXE` where it is set) |
+| `make rules` | Prints the latch-up tie distance (LU.b) and the space beside wide metal lines measured on the drawn cells by `layout/measure_rules.py` |
+| `make pex` | Magic's extraction of the DAC with its MOS fingers joined again by `layout/merge_fingers.py`, which the chip's benches simulate |
 | `make trim` | The closed-loop trim at the typical corner, printing the chosen code, the gain and the power |
-| `make test` | The set-up, the unit tests, then the whole sign-off run on each configuration in `signoff/` |
+| `make test` | The set-up, the unit tests, the layout, the rule measurements and the DAC's extraction, then the whole sign-off run on each configuration in `signoff/` |
 | `make crossings` | The block benches once at each crossing of process, supply, temperature and passives that the locked corners miss, from `crossings/silgam_crossings.toml` (outside CI) |
 
 `make test` and `make trim` build what they need (the Icarus image of the trim logic under
