@@ -40,8 +40,11 @@ unit: setup
 test: rtl unit rules pex
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-plots: setup
+plots: setup layout
 	$(PYTHON) doc/plots.py
+	$(PYTHON) layout/stage1_core_png.py build/gds/stage1_core.gds doc/layout_stage1_core.png
+	$(PYTHON) layout/stage2_core_png.py
+	$(LAYOUT_PYTHON) layout/bias_dac_png.py
 
 # the block benches once at each crossing, outside ci
 # a missed row is a result to record, so signoff's exit 1 passes, but a run that gave no

@@ -126,6 +126,7 @@ yet, are listed with their reasons in `signoff/pending`, which CI prints.
 | `make pex` | Magic's extraction of the DAC with its MOS fingers joined again by `layout/merge_fingers.py`, which the chip's benches simulate |
 | `make trim` | The closed-loop trim at the typical corner, printing the chosen code, the gain and the power |
 | `make test` | The set-up, the unit tests, the layout, the rule measurements and the DAC's extraction, then the whole sign-off run on each configuration in `signoff/` |
+| `make plots` | Remakes the datasheet's curves and the PNG pictures of the three drawn cells |
 | `make crossings` | The block benches once at each crossing of process, supply, temperature and passives that the locked corners miss, from `crossings/silgam_crossings.toml` (outside CI) |
 
 `make test` and `make trim` build what they need (the Icarus image of the trim logic under
