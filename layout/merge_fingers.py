@@ -3,7 +3,9 @@
 Magic writes every finger of a MOS array as its own device, which makes the DAC's extraction
 about 20 times slower to simulate than its schematic. Fingers with the same gate, bulk,
 model and length and the same pair of source and drain nets become one device with the
-summed width and junctions and ng fingers. Every capacitor, resistor and HBT is kept.
+summed width and junctions and ng fingers. Dummies with all four terminals on one net carry
+no current and no charge, so they are left out, as LVS leaves them out. Every capacitor,
+resistor and HBT is kept.
 """
 
 import re
@@ -29,7 +31,7 @@ def value(text):
 
 def merge(lines):
     devices = OrderedDict()
-    kept, subckt = [], False
+    kept, subckt, dummies = [], False, 0
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if fields[:1] == [".subckt"]:
@@ -38,6 +40,9 @@ def merge(lines):
             kept.append(line)
             continue
         drain, gate, source, bulk, model = fields[1:6]
+        if drain == gate == source == bulk:
+            dummies += 1
+            continue
         params = {}
         for item in fields[6:]:
             if "=" not in item:

@@ -14,6 +14,7 @@ X1 vdd b a vdd sg13_lv_pmos ad=2p pd=6u as=2p ps=6u w=10u l=1u pre_layout=0
 X2 a b vdd vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=10u l=0.5u pre_layout=0
 X3 a b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=1u
 X4 a b vss vss npn13G2 Nx=1
+X5 vdd vdd vdd vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=10u l=1u
 Cw0 a vdd 1.5e-15
 .ends cell
 """.splitlines()
@@ -49,3 +50,8 @@ def test_garbled_and_missing_input_fails(tmp_path):
         merge_fingers.merge([".subckt cell a", "R0 a 0 1k", ".ends cell"])
     sys.argv = ["merge_fingers.py", str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]
     assert merge_fingers.main() == 1
+
+
+def test_dummy_with_every_terminal_on_one_net_is_left_out():
+    lines, _ = merge_fingers.merge(EXTRACTED)
+    assert not any(d[1] == d[2] == d[3] == d[4] == "vdd" for d in devices(lines))
