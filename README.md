@@ -104,9 +104,10 @@ crossings of process, supply, temperature and passives are in the datasheet; the
 the schematic before the core was drawn.
 
 `.ci/run` in a clean clone, with an empty HOME, ended with SIGNOFF OPEN for silgam (every
-failure on the pending list) and SIGNOFF PASS for the three drawn cells, in 16.4 minutes on
-8 cores, and its user time, which holds every `signoff run`, was 117.8 CPU-minutes against a
-budget of 120.
+failure on the pending list) and SIGNOFF PASS for the three drawn cells, in 16.1 minutes on
+8 cores, and its user time, which holds every `signoff run`, was 116.6 CPU-minutes against a
+budget of 120. The figures above are from the run before it, on the same design, which
+differed from it by at most 0.003 dB.
 
 ## Sign-off
 
