@@ -42,8 +42,8 @@ test: rtl unit rules pex
 
 plots: setup layout
 	$(PYTHON) doc/plots.py
-	$(PYTHON) layout/stage1_core_png.py build/gds/stage1_core.gds doc/layout_stage1_core.png
-	$(PYTHON) layout/stage2_core_png.py
+	$(PYTHON) layout/stage_png.py build/gds/stage1_core.gds doc/layout_stage1_core.png
+	$(PYTHON) layout/stage_png.py build/gds/stage2_core.gds doc/layout_stage2_core.png
 	$(LAYOUT_PYTHON) layout/bias_dac_png.py
 
 # the block benches once at each crossing, outside ci

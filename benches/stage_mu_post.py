@@ -1,4 +1,4 @@
-"""Least mu of stage 2 alone over the sweep, at codes 0 and 31."""
+"""Least mu of one stage alone over the sweep, at codes 0 and 31; the stage number is the argument."""
 
 import os
 import sys
@@ -11,11 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from twoport import TwoPortError, at_frequency, db10, gma, mu_factor, read_sparams  # noqa: E402
 
 
-def main():
+def main(stage):
     directory = Path(os.environ.get("SIGNOFF_DIR", "."))
     least = []
     for level in (0, 1):
-        frequency, s = read_sparams(directory / f"stage2_code{level}")
+        frequency, s = read_sparams(directory / f"stage{stage}_code{level}")
         mu = mu_factor(s)
         least.append(mu.min())
         gain = db10(at_frequency(frequency, gma(s), 60e9))
@@ -28,8 +28,11 @@ def main():
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("1", "2"):
+        print("usage: stage_mu_post.py 1|2", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
+        main(sys.argv[1])
     except TwoPortError as error:
-        print(f"stage 2 post error: {error}", file=sys.stderr)
+        print(f"stage {sys.argv[1]} post error: {error}", file=sys.stderr)
         sys.exit(1)

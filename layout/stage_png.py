@@ -23,7 +23,7 @@ LAYERS = [
 PORT_TEXTS = [(8, 25), (30, 25), (126, 25)]
 
 
-def main(gds="build/gds/stage1_core.gds", target="doc/layout_stage1_core.png"):
+def main(gds, target):
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
@@ -65,4 +65,7 @@ def main(gds="build/gds/stage1_core.gds", target="doc/layout_stage1_core.png"):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        print("usage: stage_png.py CELL.gds CELL.png", file=sys.stderr)
+        sys.exit(2)
     main(*sys.argv[1:])
