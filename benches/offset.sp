@@ -1,7 +1,8 @@
 offset of the zeroed detector pair and comparator at the chip's tap and reference port, with drift over the hold
 .include top/sense.sp
-* reltol 2e-4 moved offset_db by 0.013 dB on a tt sample against 1e-4, at 20 % less time
-.option reltol=2e-4
+* reltol 2e-4 moved offset_db by 0.013 dB on a tt sample against 1e-4, at 20 % less time, and
+* 3e-4 moved it by at most 0.009 dB against 2e-4 over two samples at each corner, at a third less
+.option reltol=3e-4
 .param erf=0.1 eref=0.06 tone=1 first=0.3 ratio=0.5
 .param cdet=5.42f rdet=1.66k
 
