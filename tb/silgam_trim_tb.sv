@@ -18,7 +18,7 @@ module silgam_trim_tb_models #(
 );
 
     // gain law fitted to the extracted chain's sweep bench at 60 GHz (tt, slow_cold, fast_hot);
-    // slow_cold has no run at a second temperature, so it takes fast_hot's drift
+    // slow_cold's drift is the one fitted between fast_hot's two temperatures
     localparam real TEMP_FIT_C   = CORNER == 0 ? 27.0    : CORNER == 1 ? -20.0   : 85.0;
     localparam real GAIN_TOP_DB  = CORNER == 0 ? 19.77   : CORNER == 1 ? 18.05   : 21.32;
     localparam real CODE_ZERO    = CORNER == 0 ? 13.56   : CORNER == 1 ? 13.13   : 13.99;
