@@ -60,5 +60,16 @@ crossings: rtl
 		status=$$?; cat build/crossings/offset.log; [ $$status -le 1 ]
 	! grep -q 'not measured' build/crossings/offset.log
 
+# model-level records outside ci, from the model bench's fit at each corner; a missed row
+# still leaves a fit to read, so signoff's exit 1 passes, and a corner without one fails the script
+.PHONY: model-yield model-curves
+
+model-yield model-curves:
+	mkdir -p build
+	signoff sim signoff/silgam.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 1 \
+		--out build/model_records > build/model_records.log; \
+		status=$$?; cat build/model_records.log; [ $$status -le 1 ]
+	$(PYTHON) benches/model_records.py $(@:model-%=%)
+
 clean:
 	rm -rf build
