@@ -47,10 +47,12 @@ module silgam_model #(
                + SLOPE_DB_PER_GHZ * offset_ghz + CURVE_DB_PER_GHZ2 * offset_ghz * offset_ghz;
     endfunction
 
-    always @* s21_db = gain_db(int'(code), temp_c, freq_ghz);
+    // continuous assignments, because always @* waits for an input to change and would leave
+    // the outputs at zero for inputs that are constant from time zero
+    assign s21_db = gain_db(int'(code), temp_c, freq_ghz);
 
     // tap against reference, in dB of gain; above zero the comparator reads high
-    always @* balance_db = (rf_in_dbm + s21_db) - (ref_in_dbm + TARGET_DB) + OFFSET_DB;
+    assign balance_db = (rf_in_dbm + s21_db) - (ref_in_dbm + TARGET_DB) + OFFSET_DB;
 
     // the comparator decides while clk is low and holds until the next fall
     initial high = 1'b0;

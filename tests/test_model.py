@@ -159,8 +159,9 @@ def test_parameter_include_needs_every_parameter(tmp_path):
 
 @pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icarus")
 def test_icarus_model_follows_the_law(tmp_path):
+    # the first point repeats the driver's starting inputs, which no input change announces
     parameters = dict(TRUE, TEMP_FIT_C=-20.0, TARGET_DB=14.3)
-    points = [(0, -20.0, 60.0), (17, 85.0, 57.0), (31, 32.5, 64.0), (9, 27.0, 61.0)]
+    points = [(0, 27.0, 60.0), (0, -20.0, 60.0), (17, 85.0, 57.0), (31, 32.5, 64.0), (9, 27.0, 61.0)]
     values = bench.model_points(parameters, points, tmp_path)
     expected = [bench.python_model(parameters, *point) for point in points]
     assert values == pytest.approx(expected, abs=1e-5)
