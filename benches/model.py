@@ -16,17 +16,16 @@ MODEL = ROOT / "model" / "silgam_model.sv"
 POINTS_DRIVER = ROOT / "model" / "silgam_model_points.sv"
 
 FIT_CODES = [0, 4, 10, 20, 31]
-FAR_CODES = [2, 7, 15, 26]
+CHECK_CODES = [2, 7, 15, 26]
 TEMP_RANGE = (-20.0, 85.0)
 BAND_GHZ = [57.0, 58.0, 59.0, 60.0, 61.0, 62.0, 63.0, 64.0]
 CENTRE_GHZ = 60.0
-BALANCE_CODE = 16
 
 # order of the model's parameters, as silgam_model.sv names them
 PARAMETERS = ["TEMP_FIT_C", "GAIN_TOP_DB", "CODE_ZERO", "CODE_KNEE", "TOP_DB_PER_K", "ZERO_PER_K",
               "KNEE_PER_K", "SLOPE_DB_PER_GHZ", "CURVE_DB_PER_GHZ2", "TARGET_DB", "OFFSET_DB"]
 
-# the fixtures' own ngspice errors, as signoff reads them from a deck's log
+# log lines that void an ngspice run
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|interrupted due to error|timestep too small|no such command|"
                         r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -99,7 +98,8 @@ def sweep_deck(header, netlist, codes, title):
 
 
 def balance_deck(header, netlist):
-    # both 1 v sources give an incident wave of 0.5 into 50 ohm, hence the factor 2
+    # code 16, as the fixture sets it; both 1 v sources give an incident wave of 0.5 into 50 ohm,
+    # hence the factor 2
     lines = ["silgam detector balance at 60 ghz", f".include {header}", f".include {netlist}",
              *fixture_lines("tester_fixture.sp"),
              ".control", "set num_threads=1", "save xchip.tap xchip.ref_tap rf_out",
@@ -360,9 +360,9 @@ def main():
     checks = check_temperatures(corner_temp, far_temp)
 
     # one deck a temperature: every code at the corner's, the fit codes and a few others elsewhere
-    plan = {corner_temp: list(range(32)), far_temp: sorted(FIT_CODES + FAR_CODES)}
+    plan = {corner_temp: list(range(32)), far_temp: sorted(FIT_CODES + CHECK_CODES)}
     for temp in checks:
-        plan[temp] = FAR_CODES
+        plan[temp] = CHECK_CODES
     gains_at = {}
     for index, (temp, codes) in enumerate(plan.items()):
         header = directory / f"header_{index}.spice"
