@@ -525,3 +525,50 @@ Bias DAC layout (bias_dac)
    table), because the gate lines are driven hard. With both stages and the DAC drawn, the
    first step at fast_hot reached 0.4995 dB (sweep bench), so bit 0 is now drawn 4 % short
    instead of 2 %, which gives 0.494 dB.
+
+Model, logic and flow
+---------------------
+
+Model driver read 0 dB at a constant input
+   The first model drove ``s21_db`` and ``balance_db`` from ``always @*`` blocks. In Icarus
+   such a block never runs when its inputs hold one value from time zero, so the points
+   driver read 0 dB at code 0 at tt, its starting state (seen in the first
+   ``make model-curves``). It was a fit point, so ``s21_error_db`` was not affected. Both
+   outputs are now continuous assignments, and the model's unit test starts on that point and
+   fails on the old model. ``always_comb`` was tried first and gave new ``-Wall`` warnings on
+   real variables in Icarus.
+
+Scratch decks of the chain without the kit's models
+   Decks run by hand stopped with 'Unable to find definition of model ...:res_rppd', because
+   the kit's OSDI models are loaded only through the ``.spiceinit`` that signoff points to
+   with ``SPICE_USERINIT_DIR``. Benches run under signoff get it; runs by hand must set it.
+
+Band shape of the model
+   One slope and one curvature for every code leave about 0.3 dB between the model and the
+   chain over 57 to 64 GHz at the fit points (model bench, ``band_error_db`` 0.309 / 0.341 /
+   0.311 dB), because code 0 rises about 0.43 dB over the band while code 31 bends down.
+   Only 60 GHz is judged, where the model is within 0.09 dB. Not mended.
+
+Unknown outputs in Icarus
+   In Icarus 13, ``$isunknown({code, zero, done})`` returned 1 with every bit known, so every
+   case of the logic testbench failed its x and z check. Each output is now tested alone.
+   Icarus also refused a ternary of a string literal and ``$sformatf``, now an if and else,
+   and Verilator warned of a side effect in an assignment pattern that called a function and
+   of zero delays computed at run time, now plain assignments and constant delays. Verilator is
+   two-state, so its x and z checks always pass, and that coverage comes from Icarus and the
+   reset test.
+
+Planted faults reran the whole configuration
+   ``signoff run signoff/silgam.toml --only faults`` first runs the whole specification on a
+   clean copy, the 15-minute run. The logic fault was checked in a scratch configuration with
+   the logic bench alone, and the tap fault with ``signoff sim`` on a patched copy
+   (balance_gain 8.03 / 8.25 / 7.78 dB, missed at all three corners). CI runs both in full.
+
+Flow slack read from the wrong object
+   The flow's corner report first called ``sta::worst_slack_corner``, which this OpenROAD
+   does not have, and then read the slack as ``[[$path_end path] slack]``, which gave -0.887 ns
+   at slow where ``report_checks`` gave +0.45 ns on the same layout. It now takes the worst
+   path of each corner from ``find_timing_paths`` and reads ``[$path_end slack]``, which agrees
+   with ``report_checks`` and ``report_worst_slack``. When routing is clean the flow leaves its
+   DRC and antenna reports empty, so the counts are read from the route log, and a missing
+   count fails the bench.
