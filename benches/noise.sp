@@ -40,7 +40,11 @@ noise v(poly) ipoly lin 1 1e6 1e6
 let ratio = onoise_spectrum * inoise_spectrum / 4 / $kt_plain
 echo "poly_noise_ratio = $&ratio"
 noise v(rf_out) vsource lin 1 60e9 60e9
-let nf = 10 * log10(inoise_spectrum ^ 2 / (4 * $kt_plain * 50))
+
+* the source resistor is at the corner's temperature, so its own noise is taken out and the
+* added noise is referred to a source at 290 k, as the noise figure is defined
+let kt_standard = 1.380649e-23 * 290
+let nf = 10 * log10(1 + (inoise_spectrum ^ 2 - 4 * $kt_plain * 50) / (4 * kt_standard * 50))
 echo "nf_db = $&nf"
 .endc
 .end

@@ -41,7 +41,8 @@ noise v(rf_out) vsource lin 81 50e9 70e9
 * the single-point run above makes no integrated plot, so the sweep's spectrum is noise2 and
 * the current plot after the sweep is its integrated noise3
 setplot noise2
-let nf = 10 * log10(inoise_spectrum ^ 2 / (4 * $kt_plain * 50))
+let kt_standard = 1.380649e-23 * 290
+let nf = 10 * log10(1 + (inoise_spectrum ^ 2 - 4 * $kt_plain * 50) / (4 * kt_standard * 50))
 wrdata noise_figure nf
 let nf57 = nf[28]
 let nf60 = nf[40]

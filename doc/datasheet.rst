@@ -9,11 +9,12 @@ reference port terminated in 50 ohm feed a matched pair of HBT detectors, and a 
 comparator tells the successive-approximation logic whether the output is above the
 reference. After the search the code stays on its pins.
 
-Every figure in this datasheet comes from ngspice simulation. The core (both gain stages
-and the bias DAC) is drawn, and the section on layout gives the figures of the whole chip
-with the core's capacitance extraction. The performance table, the trim budget and the
-crossings were run on the schematic with estimated wire loads before the core was drawn,
-and say so. Each figure names the sign-off bench that made it.
+Every figure in this datasheet comes from simulation, and each names the bench or target
+that made it and its view. *Extracted* means that both gain stages and the bias DAC are
+simulated from the capacitance extraction of their drawn layout, with every other block
+(inductors, detector pair, comparator, tap, reference port) from its schematic. *Schematic*
+means the schematic with estimated wire loads, and *model* means the real-number model of
+``model/silgam_model.sv``.
 
 Operating conditions
 --------------------
@@ -33,6 +34,12 @@ Operating conditions
      - 250 MHz
    * - Test tone at ``rf_in`` and ``ref_in``
      - -20 dBm at 60 GHz, each through 50 ohm from one splitter
+   * - Band of use
+     - 57 to 64 GHz
+
+The sign-off corners are tt (1.2 V, 27 C, typical devices and passives), slow_cold (1.08 V,
+-20 C, slow devices, worst-case resistors, capacitors and HBTs) and fast_hot (1.32 V, 85 C,
+fast devices, best-case passives and HBTs).
 
 Pins
 ----
@@ -65,8 +72,8 @@ Pins
      - out
      - detector zero, high from reset for 12 clock cycles
    * - ``high``
-     - out
-     - comparator decision, output above the reference
+     - internal
+     - comparator decision from the chip to the logic, output above the reference
    * - ``done``
      - out
      - search finished
@@ -74,333 +81,285 @@ Pins
 Trim procedure
 --------------
 
-The tester runs these steps at the temperature and supply of use.
+The tester runs these steps at the temperature and supply of use. The times in brackets are
+those of the closed-loop ``trim`` bench, which runs the same sequence on the whole chip with
+the logic in co-simulation.
 
 #. Apply ``vdd`` and the 50 uA reference current with ``rst_n`` low and both tone outputs
-   off, and wait at least 1 us for the bias to start (the start-up bench holds the stage
-   currents within 2 % of their final values at 1 us).
-#. Apply the 250 MHz clock and release ``rst_n`` after at least one clock cycle. The logic sets the code
-   to 0 and holds ``zero`` high for 12 cycles, while the detector pair stores its offsets.
-#. Wait until ``zero`` is low (48 ns after the release). The tone must still be off.
+   off, and wait at least 1 us for the bias to start. The ``startup`` bench holds the stage
+   currents within 0.12 % of their final values at 1 us (extracted).
+#. Apply the 250 MHz clock through a source of about 50 ohm and release ``rst_n`` (the bench
+   releases it at 4 ns, with the first rising edge at 2 ns). The logic sets the code to 0 and
+   holds ``zero`` high for 12 rising edges from the first one after the release, while the
+   detector pair stores its offsets. The tone must be off.
+#. Wait until ``zero`` is low (50 ns).
 #. Apply the -20 dBm 60 GHz tone to ``rf_in`` and ``ref_in`` together, each through 50 ohm
-   with a source reflection of at most 0.15 and a probe pad of about 20 fF at each port. The
-   stored zero holds for 2 us from the end of the zero to the end of the search (offset
-   bench, hold_drift at most 0.007 dB at 3 sigma of 10 samples at the three corners,
-   schematic).
-#. Raise ``start`` at least 1 ns after the tone and keep it high. The search runs MSB first,
-   two clock cycles a bit, and ``done`` rises 11 clock cycles after the first rising edge
-   that sees ``start``.
-#. Read ``code[4:0]``, or leave it on its pins. The tone can be removed.
+   with a source reflection of at most 0.15 and at most 20 fF more probe pad than the
+   20 fF that the benches use at each port (51 ns).
+#. Raise ``start`` at least 1 ns after the tone and at least 1 ns before a rising edge, and
+   keep it high (52 ns). The search starts at the next rising edge (54 ns), tries each bit
+   MSB first for two clock cycles, and ``done`` rises on the tenth rising edge after that
+   (94 ns).
+#. Read ``code[4:0]`` from 1 ns after ``done`` (95 ns), or leave it on its pins. The tone can
+   then be removed.
 
-A new trim needs a new reset, because the zero is taken only after reset.
+The stored zero holds for 2 us from the end of the zero to the end of the search, so
+``start`` must be raised within 1.96 us of ``zero`` falling (offset bench, hold_drift at most
+0.05 dB). ``start`` may also be held high from reset: the search then starts at the first
+rising edge after ``zero`` falls, which leaves 4 ns for the tone. A second ``start`` without a
+reset is ignored and the code holds, and a new trim needs a new reset, because the zero is
+taken only after reset. ``rst_n`` low at any time clears the code to 0 and starts the zero
+again.
 
-Performance
------------
+Trim logic
+----------
 
-The figures below are from the schematic with estimated wire loads, before the core was
-drawn, at the three sign-off corners (tt: 1.2 V, 27 C; slow_cold: 1.08 V, -20 C, slow devices
-and passives; fast_hot: 1.32 V, 85 C, fast devices and passives). They come from one run of
-``signoff sim signoff/silgam.toml trim ends stages noise startup tester sweep --corner
-tt,slow_cold,fast_hot`` and one of the offset bench at the same corners with 10 samples, on
-the revision before the layout. The same rows with the drawn core are in the section on
-layout below. Limits are the
-specification's, and the project's own rows are marked.
+The logic (``rtl/silgam_trim.sv``) sits beside the chip and is clocked by ``clk``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Condition
-     - Limit
+   * - State
+     - Length
+     - Action
+   * - ZEROING
+     - 12 cycles from reset
+     - ``zero`` high, code 0, ``start`` not taken
+   * - IDLE
+     - until ``start``
+     - ``zero`` low, code held; ``start`` begins a search unless ``done`` is high
+   * - TRIAL
+     - 1 cycle a bit
+     - the bit under trial is set; the comparator decides while ``clk`` is low
+   * - DECIDE
+     - 1 cycle a bit
+     - the bit is cleared if ``high``, and the next bit is set; ``done`` rises after bit 0
+
+The comparator's decision reads ``high`` when the output tap is above the reference, that
+is when the gain is above the balance gain of 14 dB, and a decision exactly at the
+threshold reads low. The search therefore ends on the largest code whose gain is not above
+the balance gain, or on code 0.
+
+The stock OpenROAD flow of the kit (``flow/run_flow.sh``, ``flow/config.mk``,
+``flow/constraint.sdc``) takes the logic to detailed routing at the slow and fast Liberty
+corners together, with a 5 % derate early and late on cells and nets. The flow's
+``make lvs`` fails as installed, so the script stops after the routed timing report and
+streams no GDS. Port budgets count from the mean clock arrival at the registers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Delay outside, min to max (ns)
+     - Reason
+   * - ``high`` (in)
+     - 2.0 to 2.6
+     - the comparator decides after the falling edge, settled 2.6 ns after the rising edge at slow
+   * - ``start``, ``rst_n`` (in)
+     - 0.0 to 1.0
+     - from the tester after the rising edge
+   * - ``code[4:0]``, ``zero`` (out, 20 fF)
+     - valid 1.0 ns after the edge
+     - the bias settles over the rest of the 8 ns bit
+   * - ``done`` (out, 10 fF)
+     - valid 2.0 ns after the edge
+     - read by the tester
+
+The routed logic has 103 cells (18 flip-flops, 58 gates, 15 repair and port buffers,
+5 inverters and 7 clock-tree cells, without 649 fill cells) on 1600 um2 at 41 %
+utilisation. The ``flow`` bench gives a worst setup slack of 0.453 ns (slow; 0.776 ns at
+fast), a worst hold slack of 0.122 ns (fast; 0.291 ns at slow), and no router DRC, antenna,
+slew, fanout, capacitance or timing-repair violation.
+
+Logic testbench
+~~~~~~~~~~~~~~~
+
+The self-checking testbench ``tb/silgam_trim_tb.sv`` runs the logic against two instances
+of the model, one in the loop and one whose code the testbench sweeps to find the code that
+the gain law gives. The model's parameters for each corner are typed in from the fit of the
+law to the extracted sweep bench at 60 GHz. It runs in Icarus and in Verilator, and the
+``logic`` bench adds the failures of both (621 checks each). The reset test
+``tb/silgam_trim_reset_tb.sv`` runs in Icarus, which keeps x and z, and counts unknown
+outputs at 10 times after each of 21 resets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checked
+   * - datasheet_sequence
+     - the trim bench's times above: reset values, ``zero`` for 12 cycles, ``done`` at 94 ns,
+       the code at 95 ns equal to the gain law's, then held for 100 cycles
+   * - search at each corner's law (35 cases)
+     - tt, slow_cold and fast_hot at their fit temperatures and at -20 and 85 C, comparator
+       offsets of 0, +/-0.1 and +/-0.25 dB: ``done`` within 16 cycles of ``start``, the code
+       equal to the gain law's, and held for 100 cycles while the reference moves by 3 dB
+   * - search_code_0 to search_code_31, search_below_code_0
+     - the reference set between the gains of adjacent codes, so that every code is the
+       answer once, and once below code 0
+   * - threshold_exact_code_16, threshold_exact_code_13
+     - the balance exactly 0 at that code, where the bit must be kept
+   * - start_held_from_reset
+     - ``zero`` still lasts 12 cycles, the search starts after it, ``done`` within 16 cycles
+       of its end, and the code and ``done`` hold with ``start`` still high
+   * - reset_after_5_search_cycles, reset_after_8_search_cycles
+     - reset in the middle of a search clears the outputs at once, and a full search follows
+   * - second_start_without_reset
+     - with the reference moved 2 dB, a second ``start`` leaves the code and ``done`` for
+       48 cycles
+   * - search_tt_27C_57GHz, search_tt_27C_64GHz
+     - a search at each band edge
+   * - every case
+     - code 0, ``zero`` high and ``done`` low while reset is held, no x or z on ``code``,
+       ``zero`` or ``done`` after reset, ``zero`` low after it ends
+   * - reset test
+     - reset in ZEROING (first, sixth and last cycle), in IDLE, in the trial and decide of
+       each bit, after ``done`` and after a long ``start``, and from power-up four ways (in
+       reset from time 0, reset unknown, clocked out of reset, no clock)
+
+Verilator is two-state, so its x and z checks always pass. That coverage comes from Icarus.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Real-number model
+-----------------
+
+The model gives S21 in dB against code, temperature and frequency. The bias current of
+both stages in DAC steps is ``i = CODE_ZERO + code``, and each stage's voltage gain goes as
+``i / (i + CODE_KNEE)``, so at 60 GHz and the fit temperature
+
+   S21 = GAIN_TOP_DB + 40 log10(i / (i + CODE_KNEE))
+
+Each of the three parameters drifts linearly with temperature, and the band adds
+``SLOPE_DB_PER_GHZ (f - 60 GHz) + CURVE_DB_PER_GHZ2 (f - 60 GHz)^2``. The detector pair and
+the comparator are one decision on the tone ratio,
+
+   balance = (rf_in + S21) - (ref_in + TARGET_DB) + OFFSET_DB
+
+in dB and dBm, latched into ``high`` on the falling edge of ``clk`` when it is above 0.
+
+The ``model`` bench fits the parameters at each corner from fresh runs of the extracted
+chain: ``.sp`` from 57 to 64 GHz at codes 0, 4, 10, 20 and 31 at the corner's temperature and
+at the far end of -20 to 85 C, and an ``.ac`` of the detector inputs at code 16 for
+``TARGET_DB``. It then runs the model in Icarus and the transistors again at codes and
+temperatures that the fit did not use (the other 27 codes at the corner's temperature, and
+codes 2, 7, 15 and 26 at the midpoint and at the other end of the range), and gives the
+largest difference at 60 GHz as ``s21_error_db``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of the model bench
      - tt
      - slow_cold
      - fast_hot
-     - Bench
-   * - Tone gain after trim
-     - -20 dBm at 60 GHz
-     - 12.5 to 15.5 dB
+   * - ``s21_error_db``, at most 1 dB (model_agreement)
+     - 0.068
+     - 0.088
+     - 0.079
+   * - ``target_db``, 13.66 to 14.34 dB (balance_gain, own row)
      - 14.02
-     - 14.24
-     - 13.65
-     - trim
-   * - S21 at 60 GHz at the trimmed code
-     - 5 mismatch samples
-     - 12.5 to 15.5 dB
-     - 13.91 to 14.06
-     - 14.09 to 14.37
-     - 13.55 to 13.94
-     - trim
-   * - Trimmed code
-     - nominal devices
-     - 
-     - 12
-     - 24
-     - 7
-     - trim
-   * - Search length
-     - clock cycles from ``start`` to ``done``, 5 samples
-     - at most 16
-     - 11
-     - 11
-     - 11
-     - trim
-   * - S11
-     - 57 to 64 GHz, trimmed code
-     - at most -7 dB
-     - -15.5
-     - -10.6
-     - -17.0
-     - trim
-   * - DC power
-     - trimmed code, from the transient
-     - at most 32 mW at tt
-     - 19.3
-     - 18.3
-     - 21.1
-     - trim
-   * - Peak V_CE
-     - 1.32 V supply, over the whole search
-     - at most 1.55 V
-     - 1.396
-     - 1.393
-     - 1.397
-     - trim
-   * - Gain error at the decision (own row)
-     - code step 16 to 8
-     - at most 0.1 dB
-     - 0.002
-     - 0.028
-     - 0.077
-     - trim
-   * - Gain range over the 32 codes
-     - S21 at 60 GHz before trim
-     - at least 6 dB
-     - 6.24
-     - 6.15
-     - 6.53
-     - sweep
-   * - Largest and smallest gain step
-     - S21 at 60 GHz before trim
-     - 0 to 0.5 dB
-     - 0.061 to 0.485
-     - 0.061 to 0.492
-     - 0.060 to 0.488
-     - sweep
-   * - Least Rollett k and mu
-     - 1 to 200 GHz, every code
-     - above 1
-     - 3.81, 1.022
-     - 3.55, 1.022
-     - 3.86, 1.022
-     - sweep
-   * - Least mu of stage 1 and stage 2 alone
-     - codes 0 and 31
-     - above 1
-     - 1.021, 1.056
-     - 1.024, 1.064
-     - 1.018, 1.048
-     - stages
-   * - S21 at code 0 (own row)
-     - mean plus 3 sigma, 10 samples
-     - at most 13 dB
-     - 10.89
-     - 9.47
-     - 11.75
-     - ends
-   * - S21 at code 31 (own row)
-     - mean less 3 sigma, 10 samples
-     - at least 15 dB
-     - 16.17
-     - 14.71 (missed)
-     - 17.26
-     - ends
-   * - Noise figure
-     - 60 GHz, .noise estimate
-     - at most 7 dB
-     - 6.44
-     - 6.57
-     - 6.50
-     - noise
-   * - Bias error at 1 us after power-up
-     - supply and ``iref`` ramped in 100 ns
-     - at most 2 %
+     - 14.30
+     - 13.71
+   * - fit error at the fit points, 60 GHz (dB)
+     - 0.060
      - 0.058
-     - 0.063
-     - 0.117
-     - startup
-   * - Detector balance against the tester (own row)
-     - source reflection 0.15 or 20 fF more pad at any port
-     - at most 0.4 dB
-     - 0.19
-     - 0.24
-     - 0.15
-     - tester
-   * - Spread of the detector balance (own row)
-     - sigma of 30 samples
-     - at most 0.083 dB
-     - 0.054
-     - 0.055
-     - 0.054
-     - balance (tester bench in that run)
-   * - Detector, tap and comparator offset (own row)
-     - mean -/+ 3 sigma of 10 samples
-     - -0.2 to 0.2 dB
-     - -0.259 / +0.263 (missed)
-     - -0.214 / +0.282 (missed)
-     - -0.313 / +0.245 (missed)
-     - offset
-   * - Drift of the stored zero (own row)
-     - over 2 us, mean plus 3 sigma of 10 samples
-     - at most 0.05 dB
-     - 0.006
-     - 0.005
-     - 0.007
-     - offset
+     - 0.078
+   * - ``GAIN_TOP_DB`` (dB)
+     - 19.77
+     - 18.06
+     - 21.32
+   * - ``CODE_ZERO``, ``CODE_KNEE`` (DAC steps)
+     - 13.56, 10.98
+     - 13.13, 10.07
+     - 13.99, 12.61
+   * - ``TOP_DB_PER_K`` (dB/K)
+     - -0.0245
+     - -0.0266
+     - -0.0217
+   * - ``ZERO_PER_K``, ``KNEE_PER_K`` (steps/K)
+     - 0.0056, -0.0139
+     - 0.0052, -0.0175
+     - 0.0084, -0.0060
+   * - ``SLOPE_DB_PER_GHZ``, ``CURVE_DB_PER_GHZ2``
+     - 0.0265, -0.0071
+     - -0.0059, -0.0092
+     - 0.0602, -0.0047
+   * - checks at codes and temperatures outside the fit
+     - 39
+     - 35
+     - 35
 
-At the crossings that ``at`` reaches on the locked corners (same run), fast devices at
--20 C trim to 13.34 dB at code 2 with a peak V_CE of 1.477 V, S21 at code 16 of 17.86 dB
-against the own row's 17 dB (missed), and a gain error at the decision of 0.265 dB (own row
-settle_cold_fast, missed). Slow devices at 85 C end the search at code 31 with 12.46 to
-12.59 dB over 5 samples (own row function_hot_slow, two samples below 12.5 dB, missed), and
-S21 at code 31 is 12.39 dB at 3 sigma there (own row code31_gain_hot_slow, missed). At 1.32 V
-the search ends at 13.93 dB (code 10) at tt and 14.18 dB (code 17) at slow_cold. The
-compression, tone gain less S21 at the same code, is 0.13 to 0.18 dB. Every unmet row is
-listed with its figure and its attempts in ``signoff/pending`` and ``doc/failures.rst``.
+The figures are from ``MODEL_RUN``.
+
+One slope and curvature for every code leave about 0.3 dB between the model and the chain
+over the band (``band_error_db``), because code 0 rises about 0.4 dB from 57 to 64 GHz while
+code 31 bends down. Only 60 GHz is judged.
+
+.. figure:: model_agreement.png
+
+   S21 at 60 GHz against code, model and transistors at the corner's temperature, from
+   ``make model-curves`` (model bench at each corner, extracted).
+
+Model-level trim yield
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-yield`` runs 1000 searches of ``rtl/silgam_trim.sv`` against the model at each
+corner in Icarus, with the parameters of a fresh model bench run and seeded normal draws of
+a shift of the whole gain law for mirror mismatch, the detector and comparator offset, and
+the tap ratio. The sigmas come from the ends bench (code 0, the wider end), the offset bench
+and the balance bench. The results are recorded in ``doc/model_yield.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigmas, mirror / offset / tap (dB)
+     - Nominal code
+     - Inside 12.5 to 15.5 dB
+     - Lowest to highest (dB)
+   * - tt
+     - 0.236 / 0.087 / 0.054
+     - 14
+     - 100 %
+     - 13.52 to 14.30
+   * - slow_cold
+     - 0.218 / 0.083 / 0.054
+     - 28
+     - 100 %
+     - 13.75 to 14.61
+   * - fast_hot
+     - 0.265 / 0.093 / 0.054
+     - 8
+     - 100 %
+     - 13.08 to 14.00
+
+The model has no compression term, while the trim bench balances the tone gain, which is
+0.13 to 0.18 dB under S21, so the closed-loop search ends one code higher (15, 29 and 9).
+The offset sigma is taken from the offset row's 3 sigma, which misses its own 0.2 dB limit.
+
+.. figure:: model_gain.png
+
+   Gain at the trimmed code against frequency at the corner's temperature, and against
+   temperature at 60 GHz, from ``make model-curves`` (model). A code trimmed at one
+   temperature moves by about 1.6 to 2.1 dB over -20 to 85 C, so the trim must be run at
+   the temperature of use.
 
 Trim budget
 -----------
 
 The trim lands within the window when the terms below, systematic ones added and random ones
-at 3 sigma, stay inside 1.5 dB of 14 dB. Each line gives its allotment and what its run
-gives on the schematic at the three corners.
+at 3 sigma, stay inside 1.5 dB of 14 dB.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Term
-     - Kind
-     - Allotted, dB
-     - Now, dB
-     - Run
-   * - Quantisation, one-sided search
-     - systematic
-     - 0.25
-     - 0.25 (half of the largest step, 0.49)
-     - sweep (dac_step)
-   * - Reference termination (rppd), tap cmim and detector inputs at their corners
-     - systematic
-     - 0.34
-     - balance 14.02 / 14.30 / 13.71
-     - tester (balance_db, nominal)
-   * - Compression against the .sp S21
-     - systematic
-     - 0.1
-     - 0.13 to 0.18
-     - trim (gain_db less s21_db)
-   * - Settling left at the decision
-     - systematic
-     - 0.1
-     - 0.002 / 0.028 / 0.077
-     - trim (settle)
-   * - Tester's source match (0.15) and 20 fF more pad at any port
-     - systematic
-     - 0.4
-     - 0.19 / 0.24 / 0.15
-     - tester (tester_sensitivity)
-   * - Detectors, tap ratio and comparator after the zero, 3 sigma
-     - random
-     - 0.2
-     - 0.26 / 0.28 / 0.31
-     - offset (offset)
-   * - Sum
-     -
-     - 1.39
-     - 1.23 at slow_cold and at fast_hot
-     -
-
-The offset bench drives the detectors through the chip's own tap and reference port, so its
-line holds the tap and port ratio spread too (the balance spread alone is 0.054 dB sigma), and the 0.2 dB allotment is not met yet.
+BUDGET_TABLE
 
 Crossings
 ---------
 
-The block benches were run once at six crossings of process, supply, temperature and
-passives that the locked corners miss, from ``make crossings`` (configuration
-``crossings/silgam_crossings.toml``, outside CI, schematic, nominal devices, and two
-mismatch samples for the offset bench). Each crossing also ran at -20 C and at 1.32 V where
-an own row asks for it. The trim, sweep, stages, noise and tester figures come from one
-``signoff sim`` run of those benches at all six crossings, and the offset figures from one
-of the offset bench, on this revision.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Trim, dB (code)
-     - Range, largest step, dB
-     - Least stage mu (at -20 C)
-     - NF, dB
-     - Settle, dB
-     - Tester, dB
-     - Offset, dB (3 sigma of 2 samples)
-   * - ss, 1.32 V, -20 C, wcs passives
-     - 14.18 (17)
-     - 5.59, 0.462
-     - 1.024
-     - 6.51
-     - 0.055
-     - 0.25
-     - 0.04 to 0.12
-   * - ff, 1.08 V, 85 C, bcs passives
-     - 13.70 (10)
-     - 6.95, 0.500
-     - 1.018 (1.015)
-     - 6.55
-     - 0.079
-     - 0.15
-     - -0.06 to 0.09
-   * - ss, 1.08 V, -20 C, bcs passives
-     - 12.29 (31)
-     - 6.29, 0.451
-     - 1.015
-     - 7.67
-     - 0.033
-     - 0.13
-     - 0.07 to 0.11
-   * - ff, 1.32 V, 85 C, wcs passives
-     - 13.99 (0); 15.46 (0) at -20 C
-     - 5.77, 0.529
-     - 1.008 (0.929)
-     - 5.52
-     - 0.037
-     - 0.29
-     - -0.04 to 0.00
-   * - tt, 1.2 V, 27 C, bcs res, wcs cap
-     - 13.57 (11)
-     - 6.50, 0.480
-     - 1.023 (1.021)
-     - 6.47
-     - 0.043
-     - 0.24
-     - 0.02 to 0.10
-   * - tt, 1.2 V, 27 C, wcs res, bcs cap
-     - 14.42 (15)
-     - 5.93, 0.484
-     - 1.019 (1.017)
-     - 6.50
-     - 0.052
-     - 0.18
-     - 0.02 to 0.02
-
-The crossings find five faults, which are not mended yet and stand in ``signoff/pending``.
-Slow devices with a high supply lose range (5.59 dB), and fast devices with a low supply
-have a first step of 0.5001 dB; both are own rows now (dac_range_cold_high and
-dac_step_hot_low). Fast devices with slow passives end the search at code 0, their stages
-alone have mu of 0.948 and 0.929 at -20 C (the whole chain keeps 1.022), and the range
-and step miss there. Slow devices with fast passives end the search at code 31 with
-12.29 dB, and their noise figure is 7.67 dB. Resistors and capacitors at opposite corners
-leave 5.93 dB of range. The search took 11 cycles and the zero held (drift at most
-0.010 dB) at every crossing.
+CROSSINGS_SECTION
 
 Layout
 ------
@@ -410,7 +369,7 @@ Both gain stages and the bias DAC are drawn from the kit's PCells by short KLayo
 bench from their capacitance extraction. The DAC's extraction is Magic's with the fingers of
 each MOS array joined again (``make pex``), because Magic writes each finger as its own
 device. The inductors, the detector pair, the comparator, the tap, the reference port and the
-DC blocks are not drawn.
+DC blocks are not drawn, and Magic extracts no inductance.
 
 .. list-table::
    :header-rows: 1
@@ -449,57 +408,34 @@ The drawn wiring is heavier than the schematic's estimates (about 5 fF at each s
 and 6 to 13 fF at its collector, against 2 and 3 fF), which costs each stage 0.3 to 0.4 dB
 of S21 at 60 GHz. Stage 1's base and collector inductors were retuned to 200 and 600 pH for
 it, and bit 0 of the DAC is drawn 4 % short, because the first step grew with the layout.
-With the drawn core, the clean-clone run of ``.ci/run`` gives these figures (tt /
-slow_cold / fast_hot; the full table is in the README):
+
+Planted faults
+--------------
+
+Each planted fault is a patch that sign-off applies to a copy of the project, and each must
+make its row fail.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Extracted core
-   * - S21 after trim (function)
-     - 12.5 to 15.5 dB
-     - 14.02 / 14.21 / 13.60
-   * - S21 at the chosen code, 5 samples
-     - 12.5 to 15.5 dB
-     - 13.69 to 14.37 over the 15 samples
-   * - Largest S11, 57 to 64 GHz
-     - at most -7 dB
-     - -14.6 / -11.0 / -15.6
-   * - DAC range and largest step
-     - at least 6 dB, at most 0.5 dB
-     - 6.42 / 6.27 / 6.79 dB, 0.485 / 0.488 / 0.494 dB
-   * - Least k and mu, 1 to 200 GHz
-     - above 1
-     - k 3.52, mu 1.022
-   * - Code 31, mean less 3 sigma (own row)
-     - at least 15 dB
-     - 15.71 / 14.25 (missed) / 16.78
-   * - Settling at the decision (own row)
-     - at most 0.1 dB
-     - 0.023 / 0.055 / 0.064
-   * - Tester sensitivity (own row)
-     - at most 0.4 dB
-     - 0.32 / 0.37 / 0.28
-   * - DC power at the trimmed code
-     - at most 32 mW
-     - 20.3 mW at tt
-
-The trimmed code is 15 at tt, 29 at slow_cold and 9 at fast_hot. At slow devices and 85 C
-the search ends at code 31 with 12.21 to 12.29 dB over 5 samples (function_hot_slow,
-missed). The tester's source match moves the trim more than on the schematic (0.37 dB
-against 0.24 dB at slow_cold, tester bench), which has not been traced to its cause yet.
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``tests/faults/stage1_mirror_via.patch``
+     - the via stack from stage 1's mirror collectors to the bias line left out
+     - LVS of stage1_core
+   * - ``tests/faults/dac_bit2_weight.patch``
+     - DAC bit 2 drawn with the weight of bit 1
+     - dac_monotonic of bias_dac
+   * - ``tests/faults/tap_bottom_size.patch``
+     - the tap's bottom capacitor drawn at the top capacitor's size, which moves the model's
+       ``TARGET_DB`` to 8.0 / 8.3 / 7.8 dB
+     - balance_gain (model bench)
+   * - ``tests/faults/trim_late_clear.patch``
+     - the bit under trial cleared one cycle late
+     - logic_bench (74 failed checks)
 
 Curves
 ------
 
-.. figure:: gain_against_code.png
-
-   S21 at 60 GHz against code before trim, at the three sign-off corners, from
-   ``doc/plots.py`` (sweep bench, schematic).
-
-.. figure:: sparameters_code16.png
-
-   S-parameters at code 16 at the typical corner, from ``doc/plots.py`` (sweep bench,
-   schematic).
+CURVES_SECTION
