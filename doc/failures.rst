@@ -443,6 +443,15 @@ Closed-loop trim run over its time budget
    samples by 0.0105 dB, and a restart at 45 ns moved a slow_cold sample by one search step,
    so neither was kept. The deck stops without figures if a held node is missing.
 
+Noise figure at the corner's temperature
+   The noise bench divided the input-referred noise by the noise of the 50 ohm source at the
+   corner's own temperature, so at 85 C it read the noise figure against a source at 358 K.
+   With the added noise referred to a source at 290 K, as the noise figure is defined, the
+   extracted core gives 6.60 / 6.18 / 7.27 dB against 6.49 / 6.64 / 6.54 dB before (noise
+   bench, tt / slow_cold / fast_hot), so the stretch row noise_figure is missed at fast_hot.
+   The curve of the datasheet (``benches/noise_curve.sp``) uses the same definition, and the
+   crossings' noise figures were converted with F = 1 + (F_bench - 1) T / 290 K.
+
 Layout
 ------
 
@@ -528,15 +537,6 @@ Bias DAC layout (bias_dac)
 
 Model, logic and flow
 ---------------------
-
-Noise figure at the corner's temperature
-   The noise bench divided the input-referred noise by the noise of the 50 ohm source at the
-   corner's own temperature, so at 85 C it read the noise figure against a source at 358 K.
-   With the added noise referred to a source at 290 K, as the noise figure is defined, the
-   extracted core gives 6.60 / 6.18 / 7.27 dB against 6.49 / 6.64 / 6.54 dB before (noise
-   bench, tt / slow_cold / fast_hot), so the stretch row noise_figure is missed at fast_hot.
-   The curve of the datasheet (``benches/noise_curve.sp``) uses the same definition, and the
-   crossings' noise figures were converted with F = 1 + (F_bench - 1) T / 290 K.
 
 Model driver read 0 dB at a constant input
    The first model drove ``s21_db`` and ``balance_db`` from ``always @*`` blocks. In Icarus
