@@ -438,4 +438,34 @@ make its row fail.
 Curves
 ------
 
-CURVES_SECTION
+.. figure:: gain_against_code.png
+
+   S21 at 60 GHz against code before trim, at the three sign-off corners (sweep bench,
+   extracted). The gain at codes 0, 16 and 31 is 9.48, 14.33 and 15.90 dB at tt, 8.18, 12.94
+   and 14.45 dB at slow_cold, and 10.19, 15.30 and 16.98 dB at fast_hot.
+
+.. figure:: sparameters_code16.png
+
+   S-parameters at code 16 at tt from 1 to 120 GHz (sweep bench, extracted). At 60 GHz S11
+   is -19.0 dB and S22 -19.0 dB, and the gain is within 3 dB of its peak from about 30 to
+   76 GHz.
+
+.. figure:: s21_band_code16.png
+
+   S21 at code 16 over the band at the three corners (sweep bench, extracted). The ripple
+   from 57 to 64 GHz is 0.16, 0.20 and 0.27 dB at tt, slow_cold and fast_hot. Over the band
+   S11 stays under -14.5, -12.2 and -18.1 dB and S22 under -13.0, -11.8 and -14.5 dB, and
+   S12 at 60 GHz is -35.7, -32.8 and -38.7 dB.
+
+.. figure:: noise_figure_code16.png
+
+   Noise figure at code 16 from 50 to 70 GHz at the three corners, referred to a source at
+   290 K (``benches/noise_curve.sp``, extracted; the noise bench's own 60 GHz figure is the
+   same). It is 6.79, 6.60 and 6.43 dB at 57, 60 and 64 GHz at tt, 6.34, 6.18 and
+   6.04 dB at slow_cold, and 7.48, 7.27 and 7.06 dB at fast_hot.
+
+All four curves are drawn by ``make plots`` (``doc/plots.py``), which runs the sweep, noise
+and noise curve benches through ``doc/curves.toml``. The noise figure is an estimate from
+ngspice's small-signal ``.noise`` with the code held and the clock stopped, because ngspice
+has no periodic noise analysis. It leaves out whatever the clocked comparator couples back
+through the tap while the clock runs.
