@@ -146,7 +146,7 @@ def plot_noise(curves):
     axis.set_xlim(50, 70)
     finish(axis, "frequency (GHz)", "noise figure (dB)", "Noise figure at code 16, extracted core")
     save(figure, "noise_figure_code16.png",
-         "noise_curve bench, extracted core, 50 ohm source at the corner's temperature")
+         "noise_curve bench, extracted core, added noise referred to a 50 ohm source at 290 K")
 
 
 def check_noise(curves):

@@ -38,6 +38,9 @@ ref_in --[50 ohm rppd, pad tuned]-----------|------------------> detector B --+ 
 | Gain chain with matching | `top/rf_chain.sp` | `rf_in rf_out bias1 bias2 vdd vss` |
 | Chip | `top/silgam.sp` | `rf_in rf_out ref_in iref clk code4 code3 code2 code1 code0 zero high vdd vss` |
 | Trim search | `rtl/silgam_trim.sv` | `clk rst_n start high code[4:0] zero done` |
+| Real-number model of the chip | `model/silgam_model.sv` | `clk code[4:0] temp_c freq_ghz rf_in_dbm ref_in_dbm s21_db balance_db high` |
+| Self-checking testbench and reset test of the logic | `tb/silgam_trim_tb.sv`, `tb/silgam_trim_reset_tb.sv` | |
+| Stock OpenROAD flow of the logic | `flow/run_flow.sh`, `flow/config.mk`, `flow/constraint.sdc` | |
 
 ## Results
 
@@ -128,12 +131,17 @@ yet, are listed with their reasons in `signoff/pending`, which CI prints.
 | `make trim` | The closed-loop trim at the typical corner, printing the chosen code, the gain and the power |
 | `make test` | The set-up, the unit tests, the layout, the rule measurements and the DAC's extraction, then the whole sign-off run on each configuration in `signoff/` |
 | `make plots` | Remakes the datasheet's curves and the PNG pictures of the three drawn cells |
+| `make model-yield` | 1000 model-level trims at each corner with seeded offset, tap and mirror draws, written to `doc/model_yield.txt` (outside CI) |
+| `make model-curves` | The model's gain against frequency and temperature, and the model against the transistors, as `doc/model_gain.png` and `doc/model_agreement.png` (outside CI) |
 | `make crossings` | The block benches once at each crossing of process, supply, temperature and passives that the locked corners miss, from `crossings/silgam_crossings.toml` (outside CI) |
 
 `make test` and `make trim` build what they need (the Icarus image of the trim logic under
 `build/rtl`), and `make test` runs `make setup` first, so on a new machine these two commands
 do the whole set-up. The tools used are ngspice 45 with its Icarus co-simulation library,
-Icarus Verilog, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
+Icarus Verilog, Verilator 5, Yosys with its built-in slang front end, OpenROAD with the
+OpenROAD flow scripts (`$FLOW_HOME`, which `.ci/run` sets to `/opt/orfs/flow` where it is
+unset), KLayout, Magic,
+Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
 system packages, runs `make setup` and `make test` in a clean clone, and prints
 `signoff/pending`.
 
