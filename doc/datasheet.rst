@@ -359,7 +359,100 @@ BUDGET_TABLE
 Crossings
 ---------
 
-CROSSINGS_SECTION
+The block benches were run once at six crossings of process, supply, temperature and
+passives that the locked corners miss, from ``make crossings`` (configuration
+``crossings/silgam_crossings.toml``, outside CI, extracted, nominal devices, and two
+mismatch samples for the offset bench, which is schematic). Each crossing also ran at
+-20 C, 1.32 V and 1.08 V where an own row asks for it. The figures come from one
+``signoff sim`` run of the block benches and one of the offset bench at the six crossings
+on the drawn core, and the noise figures from a later run of the noise bench alone, after
+it was referred to a source at 290 K.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trim, dB (code)
+     - Range, largest step, dB
+     - Least stage mu (at -20 C)
+     - NF, dB
+     - Settle, dB
+     - Tester, dB
+     - Offset, dB (3 sigma of 2 samples)
+   * - ss, 1.32 V, -20 C, wcs passives
+     - 14.21 (21)
+     - 5.71, 0.459
+     - 1.026
+     - 6.11
+     - 0.080
+     - 0.37
+     - 0.04 to 0.12
+   * - ff, 1.08 V, 85 C, bcs passives
+     - 13.55 (12)
+     - 7.21, 0.508
+     - 1.020 (1.016)
+     - 7.33
+     - 0.066
+     - 0.29
+     - -0.07 to 0.09
+   * - ss, 1.08 V, -20 C, bcs passives
+     - 11.75 (31)
+     - 6.43, 0.453
+     - 1.016
+     - 7.35
+     - 0.021
+     - 0.26
+     - 0.07 to 0.11
+   * - ff, 1.32 V, 85 C, wcs passives
+     - 13.76 (1); 14.81 (0) at -20 C
+     - 6.08, 0.529
+     - 1.023 (0.971)
+     - 6.16
+     - 0.063
+     - 0.40
+     - -0.05 to 0.03
+   * - tt, 1.2 V, 27 C, bcs res, wcs cap
+     - 13.55 (13)
+     - 6.66, 0.480
+     - 1.025 (1.022)
+     - 6.59
+     - 0.033
+     - 0.37
+     - 0.02 to 0.10
+   * - tt, 1.2 V, 27 C, wcs res, bcs cap
+     - 14.37 (19)
+     - 6.13, 0.486
+     - 1.020 (1.018)
+     - 6.72
+     - 0.070
+     - 0.33
+     - 0.00 to 0.04
+
+Every search took 11 cycles, the zero held (drift at most 0.009 dB), start-up stayed within
+0.26 %, S11 under -11.2 dB and the power under 24.2 mW. The crossings find these faults,
+which are not mended and stand in ``signoff/pending``:
+
+* Slow devices with fast passives at 1.08 V and -20 C end the search at code 31 with
+  11.75 dB, 0.75 dB under the window, because S21 at code 31 is 11.81 dB there. Their
+  noise figure is 7.35 dB.
+* Fast devices with slow passives at 1.32 V and 85 C have a first step of 0.529 dB. At
+  -20 C their search ends at code 0 with 14.81 dB (S21 at code 16 is 20.47 dB against the
+  own row's 17 dB, and the peak V_CE is 1.516 V), stage 1 alone has a mu of 0.971, and the
+  gain error at the decision is 0.190 dB. At 1.08 V their first step is 0.548 dB.
+* Fast devices with fast passives at 1.08 V and 85 C have a first step of 0.508 dB (the
+  own row dac_step_hot_low), and at -20 C a gain error at the decision of 0.225 dB.
+* Slow devices with slow passives at 1.32 V and -20 C have 5.71 dB of range (the own row
+  dac_range_cold_high), and so have slow devices with fast passives at 1.32 V (5.91 dB) and
+  typical devices with wcs resistors and bcs capacitors at 1.32 V (5.93 dB).
+* Typical devices with wcs resistors and bcs capacitors have a first step of 0.502 dB at
+  1.08 V, and typical devices with bcs resistors and wcs capacitors a gain error at the
+  decision of 0.116 dB at -20 C.
+
+Against the same run on the schematic before the layout, the drawn core needs 2 to 4 codes
+more wherever the search is not pinned, its range is 0.12 to 0.31 dB wider, and the
+tester's source match moves the balance about twice as much (0.26 to 0.40 dB against 0.13
+to 0.29 dB), which has not been traced to its cause. The blocks run took 72.6 CPU-minutes
+and the offset run 11.8.
 
 Layout
 ------
