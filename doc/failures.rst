@@ -452,6 +452,19 @@ Noise figure at the corner's temperature
    The curve of the datasheet (``benches/noise_curve.sp``) uses the same definition, and the
    crossings' noise figures were converted with F = 1 + (F_bench - 1) T / 290 K.
 
+Crossings on the drawn core
+   ``make crossings`` on the drawn core found four conditions that the schematic run had not
+   judged, because their own rows came later: the gain error at the decision is 0.225 and
+   0.190 dB at -20 C with fast devices at 1.08 V with bcs passives and at 1.32 V with wcs
+   passives, and 0.116 dB with typical devices, bcs resistors and wcs capacitors; the range
+   at 1.32 V is 5.91 and 5.93 dB with slow devices and fast passives and with wcs resistors
+   and bcs capacitors; and the first step at 1.08 V is 0.548 and 0.502 dB with fast devices
+   and wcs passives and with wcs resistors and bcs capacitors. Slow devices with fast
+   passives now end the search at 11.75 dB against 12.29 dB on the schematic, because the
+   drawn wiring took the top of the range. The causes follow those of the rows named in the
+   datasheet (stage 1's thermal lead when cold, and the DAC law at the supply ends), and none
+   is mended.
+
 Layout
 ------
 
