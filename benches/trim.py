@@ -26,6 +26,20 @@ TOP_FILES = ["top/rf_chain.sp", "top/sense.sp", "top/silgam.sp"]
 # where 5e-4 moved the tone gain by up to 0.09 dB at other corners
 TRANSIENT_OPTIONS = ".options reltol=3e-4"
 
+# this ngspice build factors with sparse 1.3 unless klu is asked for, and klu cut the factor and
+# solve time of the trim deck at tt from 39 to 16 cpu-s
+SOLVER_OPTIONS = ".options klu"
+OP_FAILED = "Transient op started"
+
+# the tone holds the step near 1 ps once it is on, so a 100 ps cap acts only in the 51 ns before
+# the tone, where it took 4400 of the 46800 points and 6 % of the iterations off at tt
+TONE_OFF_STEP = 100e-12
+
+# klu and the 100 ps cap were compared with sparse 1.3 and the 10 ps cap over the nine runs at tt,
+# slow_cold and fast_hot with their at variants. every code was the same, gain_db moved by at most
+# 0.003 dB, s21_db and peak V_CE not at all, settle_db by 0.0011 dB and power by under 0.001 mW,
+# and a run took 148 to 162 cpu-s against 172 to 196
+
 # the auto-zero nodes float at the operating point, before the logic raises zero, and the
 # solver then converges or not by chance of its gmin steps; 1 tohm on every node gives them
 # a dc path and leaves the 1 pf holds a time constant of a second
@@ -61,7 +75,7 @@ def schedule():
 def chip_lines(header, netlist):
     lines = [f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / name}" for name in TOP_FILES]
-    lines += [CHIP, TRANSIENT_OPTIONS, OP_OPTIONS]
+    lines += [CHIP, TRANSIENT_OPTIONS, SOLVER_OPTIONS, OP_OPTIONS]
     return lines
 
 
@@ -140,7 +154,7 @@ def tran_control(env, times, pins):
     # a deck with xspice 'a' devices gets trtol forced to 1, which halves the time step against
     # the decks without them; xtrtol puts back the default 7, which reads the tone 0.02 db apart
     lines = [".control", "set num_threads=1", "set xtrtol=7", "save i(vsupply) " + " ".join(sorted(saves))]
-    lines.append(f"tran 10p {times['stop']}")
+    lines.append(f"tran 10p {times['stop']} 0 {TONE_OFF_STEP}")
     lines += [
         f"let in_phase = v(rf_out) * cos(2 * pi * {TONE_HZ} * time)",
         f"let quadrature = v(rf_out) * sin(2 * pi * {TONE_HZ} * time)",
@@ -159,11 +173,25 @@ def tran_control(env, times, pins):
     return lines
 
 
-def run(deck_lines, name, directory):
+def simulate(deck_lines, name, directory):
     deck = Path(directory) / f"{name}.sp"
     deck.write_text("\n".join(deck_lines) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     (Path(directory) / f"{name}.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def run(deck_lines, name, directory):
+    result = simulate(deck_lines, name, directory)
+
+    # klu can fail an operating point that sparse 1.3 solves (the settle reference at slow_cold and
+    # 1.32 V did), so such a deck is run again without klu and the first try is kept aside
+    failed = result.returncode != 0 or OP_FAILED in result.stdout + result.stderr
+    if failed and SOLVER_OPTIONS in deck_lines:
+        for suffix in (".sp", ".log"):
+            Path(directory, name + suffix).replace(Path(directory, f"{name}_klu{suffix}"))
+        result = simulate([line for line in deck_lines if line != SOLVER_OPTIONS], name, directory)
+
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}); see {name}.log")
     values = {}
