@@ -443,6 +443,22 @@ Closed-loop trim run over its time budget
    samples by 0.0105 dB, and a restart at 45 ns moved a slow_cold sample by one search step,
    so neither was kept. The deck stops without figures if a held node is missing.
 
+   With the drawn core a trim run took 137 to 189 CPU-s against 180, and the model, logic
+   and flow benches still had to fit in the whole run. Two more cuts were made. The offset
+   deck runs at reltol 3e-4, which moved offset_db by at most 0.009 dB against 2e-4 over two
+   samples at each corner, and its search transient fell from about 70 to 47 CPU-s. The
+   trim decks are factored with KLU, which this ngspice build does not use unless asked:
+   the transient at tt took 136 CPU-s against 170, of which device evaluation is 112 s and
+   fixed by the chip. KLU failed the operating point of the settle reference deck at
+   slow_cold and 1.32 V (a singular matrix at two DAC transistors) where Sparse 1.3 solves
+   it, so a deck whose operating point fails is run again without KLU. A 100 ps step cap
+   before the tone removes 6 % of the Newton iterations. Over the nine trim runs of the three
+   corners and their ``at`` variants the code, S21 and peak V_CE were unchanged, the tone
+   gain moved by at most 0.0025 dB and settle_db by 0.0011 dB, and the runs took 148 to
+   162 CPU-s against 172 to 196 on the same loaded machine. The settle decks at reltol 6e-4
+   saved 10 s more but moved settle_db at tt and -20 C by 0.0115 dB, and a 1.25 ps step cap
+   over the whole run took more time and moved the gain by 0.007 dB, so neither was kept.
+
 Noise figure at the corner's temperature
    The noise bench divided the input-referred noise by the noise of the 50 ohm source at the
    corner's own temperature, so at 85 C it read the noise figure against a source at 358 K.
