@@ -87,7 +87,7 @@ the logic in co-simulation.
 
 #. Apply ``vdd`` and the 50 uA reference current with ``rst_n`` low and both tone outputs
    off, and wait at least 1 us for the bias to start. The ``startup`` bench holds the stage
-   currents within 0.12 % of their final values at 1 us (extracted).
+   currents within 0.13 % of their final values at 1 us (extracted).
 #. Apply the 250 MHz clock through a source of about 50 ohm and release ``rst_n`` (the bench
    releases it at 4 ns, with the first rising edge at 2 ns). The logic sets the code to 0 and
    holds ``zero`` high for 12 rising edges from the first one after the release, while the
@@ -104,9 +104,10 @@ the logic in co-simulation.
    then be removed.
 
 The stored zero holds for 2 us from the end of the zero to the end of the search, so
-``start`` must be raised within 1.96 us of ``zero`` falling (offset bench, hold_drift at most
-0.05 dB). ``start`` may also be held high from reset: the search then starts at the first
-rising edge after ``zero`` falls, which leaves 4 ns for the tone. A second ``start`` without a
+``start`` must be raised within 1.95 us of ``zero`` falling (offset bench, hold_drift 0.005 to
+0.007 dB at 3 sigma against 0.05 dB, schematic). ``start`` may also be held high from reset:
+the search then starts on the first rising edge after ``zero`` falls (54 ns), as in the
+sequence above, so the tone must be on by 51 ns there too. A second ``start`` without a
 reset is ignored and the code holds, and a new trim needs a new reset, because the zero is
 taken only after reset. ``rst_n`` low at any time clears the code to 0 and starts the zero
 again.
@@ -222,7 +223,385 @@ Verilator is two-state, so its x and z checks always pass. That coverage comes f
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Every row of the specification and every own row of the project (marked *own*) is listed
+below with its figure at each sign-off corner, from the clean-clone run of ``.ci/run`` at
+commit a84122e (``signoff run signoff/silgam.toml``). Rows with an ``at`` condition run at
+their corner with that supply or temperature. Where a row asks for mismatch samples, the
+figure is the range of the samples, or the mean plus or minus 3 sigma as the condition
+says. *Stretch* rows gate nothing. Every missed row stands in ``signoff/pending`` with its
+attempts, which ``doc/failures.rst`` records. Sign-off's own table calls every netlist of this
+configuration "schematic", but each run's ``cells.spice`` holds the extracted stages and
+DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Bench, view
+     - Status
+   * - function_typical
+     - 
+     - 12.5 to 15.5 dB
+     - 14.02
+     - 
+     - 
+     - trim, extracted
+     - met
+   * - function
+     - 
+     - 12.5 to 15.5 dB
+     - 14.02
+     - 14.21
+     - 13.60
+     - trim, extracted
+     - met
+   * - s21_trimmed
+     - 5 samples
+     - 12.5 to 15.5 dB
+     - 13.95 to 14.14
+     - 14.07 to 14.34
+     - 13.47 to 13.76
+     - trim, extracted
+     - met
+   * - search_cycles
+     - 5 samples
+     - at most 16 cycles
+     - 11
+     - 11
+     - 11
+     - trim, extracted
+     - met
+   * - stability_k
+     - 
+     - at least 1
+     - 3.75
+     - 3.52
+     - 3.85
+     - sweep, extracted
+     - met
+   * - stability_mu
+     - 
+     - at least 1
+     - 1.022
+     - 1.022
+     - 1.022
+     - sweep, extracted
+     - met
+   * - s11
+     - 
+     - at most -7 dB
+     - -14.61
+     - -10.96
+     - -15.60
+     - trim, extracted
+     - met
+   * - dac_range
+     - 
+     - at least 6 dB
+     - 6.42
+     - 6.27
+     - 6.79
+     - sweep, extracted
+     - met
+   * - dac_step
+     - 
+     - at most 0.5 dB
+     - 0.484
+     - 0.488
+     - 0.494
+     - sweep, extracted
+     - met
+   * - dac_monotonic
+     - 
+     - at least 0 dB
+     - 0.064
+     - 0.063
+     - 0.064
+     - sweep, extracted
+     - met
+   * - power
+     - 
+     - at most 32 mW
+     - 20.31
+     - 
+     - 
+     - trim, extracted
+     - met
+   * - vce_peak
+     - vdd 1.32
+     - at most 1.55 V
+     - 1.387
+     - 1.384
+     - 1.386
+     - trim, extracted
+     - met
+   * - model_agreement
+     - 
+     - at most 1 dB
+     - 0.068
+     - 0.088
+     - 0.079
+     - model, model and extracted
+     - met
+   * - stage1_stability
+     - 
+     - at least 1
+     - 1.022
+     - 1.026
+     - 1.020
+     - stages, extracted
+     - met
+   * - stage2_stability
+     - 
+     - at least 1
+     - 1.056
+     - 1.064
+     - 1.048
+     - stages, extracted
+     - met
+   * - startup
+     - 
+     - at most 2 %
+     - 0.060
+     - 0.064
+     - 0.121
+     - startup, extracted
+     - met
+   * - stage1_gmax (stretch)
+     - 
+     - at most 3 dB
+     - 13.99
+     - 12.85
+     - 15.28
+     - stages, extracted
+     - missed, pending
+   * - stage2_gmax (stretch)
+     - 
+     - at most 3 dB
+     - 13.51
+     - 12.57
+     - 14.62
+     - stages, extracted
+     - missed, pending
+   * - noise_figure (stretch)
+     - 
+     - at most 7 dB
+     - 6.60
+     - 6.18
+     - 7.27
+     - noise, extracted
+     - missed, pending
+   * - logic_bench
+     - Icarus and Verilator, no transistor corner
+     - at most 0 failures
+     - 0
+     - 
+     - 
+     - logic, model and RTL
+     - met
+   * - logic_reset
+     - Icarus and Verilator, no transistor corner
+     - at most 0 outputs
+     - 0
+     - 
+     - 
+     - logic, model and RTL
+     - met
+   * - flow_setup
+     - slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 0.453
+     - 
+     - 
+     - flow, routed logic
+     - met
+   * - flow_hold
+     - slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 0.122
+     - 
+     - 
+     - flow, routed logic
+     - met
+   * - flow_route
+     - slow and fast Liberty, 5 % derate
+     - at most 0 violations
+     - 0
+     - 
+     - 
+     - flow, routed logic
+     - met
+   * - function_cold_fast (own)
+     - temp -20
+     - 12.5 to 15.5 dB
+     - 
+     - 
+     - 13.47
+     - trim, extracted
+     - met
+   * - vce_peak_cold_fast (own)
+     - temp -20
+     - at most 1.55 V
+     - 
+     - 
+     - 1.460
+     - trim, extracted
+     - met
+   * - function_hot_slow (own)
+     - temp 85; 5 samples
+     - 12.5 to 15.5 dB
+     - 
+     - 12.21 to 12.30
+     - 
+     - trim, extracted
+     - missed, pending
+   * - stability_k_cold_fast (own)
+     - temp -20
+     - at least 1
+     - 
+     - 
+     - 2.96
+     - sweep, extracted
+     - met
+   * - stability_mu_cold_fast (own)
+     - temp -20
+     - at least 1
+     - 
+     - 
+     - 1.022
+     - sweep, extracted
+     - met
+   * - dac_range_cold_high (own)
+     - vdd 1.32
+     - at least 6 dB
+     - 
+     - 5.71
+     - 
+     - sweep, extracted
+     - missed, pending
+   * - dac_step_hot_low (own)
+     - vdd 1.08
+     - at most 0.5 dB
+     - 
+     - 
+     - 0.508
+     - sweep, extracted
+     - missed, pending
+   * - stage1_stability_cold_fast (own)
+     - temp -20
+     - at least 1
+     - 
+     - 
+     - 1.016
+     - stages, extracted
+     - met
+   * - stage2_stability_cold_fast (own)
+     - temp -20
+     - at least 1
+     - 
+     - 
+     - 1.036
+     - stages, extracted
+     - met
+   * - code0_gain (own)
+     - 10 samples, mean plus 3 sigma
+     - at most 13 dB
+     - 10.21
+     - 8.87
+     - 11.01
+     - ends, extracted
+     - met
+   * - code31_gain (own)
+     - 10 samples, mean less 3 sigma
+     - at least 15 dB
+     - 15.68
+     - 14.23
+     - 16.76
+     - ends, extracted
+     - missed, pending
+   * - code31_gain_hot_slow (own)
+     - temp 85; 10 samples, mean less 3 sigma
+     - at least 15 dB
+     - 
+     - 12.12
+     - 
+     - ends, extracted
+     - missed, pending
+   * - code16_gain_cold_fast (own)
+     - temp -20
+     - at most 17 dB
+     - 
+     - 
+     - 17.17
+     - ends, extracted
+     - missed, pending
+   * - offset (own)
+     - 10 samples, mean -/+ 3 sigma
+     - -0.2 to 0.2 dB
+     - -0.256 / 0.262
+     - -0.214 / 0.280
+     - -0.320 / 0.244
+     - offset, schematic
+     - missed, pending
+   * - hold_drift (own)
+     - 10 samples, mean plus 3 sigma
+     - at most 0.05 dB
+     - 0.006
+     - 0.005
+     - 0.007
+     - offset, schematic
+     - met
+   * - settle_cold_fast (own)
+     - temp -20
+     - at most 0.1 dB
+     - 
+     - 
+     - 0.244
+     - trim, extracted
+     - missed, pending
+   * - settle (own)
+     - 
+     - at most 0.1 dB
+     - 0.022
+     - 0.054
+     - 0.064
+     - trim, extracted
+     - met
+   * - tester_sensitivity (own)
+     - 
+     - at most 0.4 dB
+     - 0.323
+     - 0.367
+     - 0.281
+     - tester, extracted
+     - met
+   * - balance_gain (own)
+     - 
+     - 13.66 to 14.34 dB
+     - 14.02
+     - 14.30
+     - 13.71
+     - model, model and extracted
+     - met
+   * - balance_spread (own)
+     - 30 samples, sigma
+     - at most 0.083 dB
+     - 0.054
+     - 0.055
+     - 0.054
+     - balance, schematic
+     - met
+
+At the trimmed code the search ends on code 15 at tt, 29 at slow_cold and 9 at fast_hot,
+where S21 is 14.16, 14.32 and 13.71 dB, and the DC power is 20.3, 19.7 and 22.2 mW. Every
+one of the 27 trim runs took 126 to 164 CPU-s of ngspice, against the plan's 3 minutes. The
+drawn cells' own configurations pass DRC, LVS and their own rows in the same run (SIGNOFF
+PASS), and silgam ends SIGNOFF OPEN with every failure on the pending list.
 
 Real-number model
 -----------------
@@ -293,7 +672,7 @@ largest difference at 60 GHz as ``s21_error_db``.
      - 35
      - 35
 
-The figures are from ``MODEL_RUN``.
+The figures are from the model bench in the clean-clone run at commit a84122e.
 
 One slope and curvature for every code leave about 0.3 dB between the model and the chain
 over the band (``band_error_db``), because code 0 rises about 0.4 dB from 57 to 64 GHz while
@@ -354,7 +733,55 @@ Trim budget
 The trim lands within the window when the terms below, systematic ones added and random ones
 at 3 sigma, stay inside 1.5 dB of 14 dB.
 
-BUDGET_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Kind
+     - Allotted, dB
+     - tt / slow_cold / fast_hot, dB
+     - Run
+   * - Quantisation, one-sided search
+     - systematic
+     - 0.25
+     - 0.247 (half of the largest step, 0.494)
+     - sweep (dac_step)
+   * - Reference termination (rppd), tap cmim and detector inputs at their corners
+     - systematic
+     - 0.34
+     - 0.02 / 0.30 / 0.29 (balance 14.02 / 14.30 / 13.71)
+     - model (target_db, own row balance_gain)
+   * - Compression, tone gain against the .sp S21 at the trimmed code
+     - systematic
+     - 0.1
+     - 0.14 / 0.11 / 0.11
+     - trim (s21_db less gain_db)
+   * - Settling left at the decision
+     - systematic
+     - 0.1
+     - 0.022 / 0.054 / 0.064
+     - trim (settle)
+   * - Tester's source match (0.15) and 20 fF more pad at any port
+     - systematic
+     - 0.4
+     - 0.32 / 0.37 / 0.28
+     - tester (tester_sensitivity)
+   * - Detectors, tap ratio and comparator after the zero, 3 sigma
+     - random
+     - 0.2
+     - 0.26 / 0.28 / 0.32
+     - offset (offset, schematic)
+   * - Sum
+     -
+     - 1.39
+     - 1.01 / 1.36 / 1.32
+     -
+
+The figures are extracted except the offset line, from the clean-clone run at commit
+a84122e. The compression line is over its allotment by up to 0.04 dB and the offset line by
+up to 0.12 dB, and the sum stays inside the 1.5 dB window at every corner. The offset bench
+drives the detectors through the chip's own tap and reference port, so its line holds the
+tap and port ratio spread too (the balance spread alone is 0.054 dB sigma).
 
 Crossings
 ---------
@@ -474,7 +901,7 @@ DC blocks are not drawn, and Magic extracts no inductance.
    * - stage1_core
      - 20,602
      - 237 fF
-     - stage mu 1.023 / 1.026 / 1.020
+     - stage mu 1.022 / 1.026 / 1.020
    * - stage2_core
      - 1,302
      - 31 fF

@@ -4,9 +4,12 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the requirements
 and the plan and who worked concrete cases through it by hand. Nothing was simulated in
 either review. Each case that held is listed below with its severity, the fix (or the reason
-for none), the test or run that covers it and what that run gives now. Figures are from the
-schematic, from ``signoff sim`` of the bench named beside them at tt, slow_cold and
-fast_hot (in that order where three are given); the full table is in the README.
+for none), the test or run that covers it and what that run gives now. The column "Figure
+now" is from the clean-clone run of ``.ci/run`` at commit a84122e, with both stages and the
+DAC simulated from their extraction (the offset bench is schematic), at tt, slow_cold and
+fast_hot in that order where three are given. The text below the tables gives the
+schematic figures of the runs made when each fault was mended, and the full table is in
+the README.
 
 Severity is *blocking* where a binding row would be missed and *degrading* where margin is
 lost.
@@ -32,7 +35,7 @@ First review
        steep in current, and carries most of the range. I0/Iu of each output is chosen from
        the swept gain-against-current law.
      - ``sweep`` (dac_range, dac_step, dac_monotonic), ``ends``
-     - dac_range 5.64 / 4.80 / 6.88 dB (tt / slow_cold / fast_hot), missed at tt and slow_cold and pending; dac_step at most 0.465 dB
+     - dac_range 6.42 / 6.27 / 6.79 dB; dac_step at most 0.494 dB
    * - R2
      - The kit draws every npn13G2 area with a 10 % sigma, so a plain detector pair is about
        2 dB apart at one sigma.
@@ -41,7 +44,7 @@ First review
        depends on the area, and the pair's DC difference and the preamplifier's offset are
        stored on series capacitors while ``zero`` is high.
      - ``offset`` (own row, 0.2 dB at 3 sigma), ``trim`` (s21_trimmed with 5 samples)
-     - offset -0.186 / -0.239 / -0.191 dB at 3 sigma, missed at slow_cold and pending; s21_trimmed 13.99 to 14.55 dB over 15 samples
+     - offset -0.256 / +0.262, -0.214 / +0.280 and -0.320 / +0.244 dB at 3 sigma, missed and pending; s21_trimmed 13.47 to 14.34 dB over 15 samples
    * - R3
      - rsil's temperature coefficient and spread move a 50 ohm reference termination from
        -1.44 dB (bcs, -20 C) to +1.20 dB (wcs, 85 C).
@@ -50,14 +53,14 @@ First review
        port is a cmim divider of the same kind with high-value rppd DC returns and no 50 ohm
        termination.
      - ``trim`` own rows function_cold_fast and function_hot_slow
-     - function_cold_fast 14.06 dB; function_hot_slow 12.80 dB, at code 31
+     - function_cold_fast 13.47 dB; function_hot_slow 12.21 to 12.30 dB at code 31, missed and pending
    * - R4
      - A series rppd and cmim from base to ground costs about 1.9 dB at 60 GHz and does
        little at 1 GHz.
      - degrading
      - Damping that falls with frequency, and no shunt from base to ground.
      - ``stages`` (stage1_stability, stage2_stability), ``sweep`` (stability_k, stability_mu)
-     - stage mu at least 1.055, chain k at least 2.37 and mu at least 1.055, including fast at -20 C
+     - stage mu at least 1.020 and 1.048, chain k at least 3.52 and mu at least 1.022; at fast and -20 C k 2.96, mu 1.022 and stage mu 1.016 and 1.036
    * - R5
      - Near k = 1 the collector of stage 2 sees a conjugate load far from 50 ohm, and peak
        V_CE reaches 1.66 V.
@@ -67,7 +70,7 @@ First review
        device pins of every HBT over the whole search.
      - ``trim`` (vce_peak, own row vce_peak_cold_fast), ``ends`` (own row
        code16_gain_cold_fast)
-     - vce_peak at most 1.379 V; vce_peak_cold_fast 1.465 V; code16_gain_cold_fast 18.41 dB, missed and pending
+     - vce_peak at most 1.387 V; vce_peak_cold_fast 1.460 V; code16_gain_cold_fast 17.17 dB, missed and pending
    * - R6
      - At 3 mA of stage 2 bias the large-signal gain at -20 dBm in differs from the .sp S21
        by 1 to 1.5 dB.
@@ -75,20 +78,20 @@ First review
      - Stage 2's current at the lowest code that a search can reach is at least 2.5 times
        its peak signal current.
      - ``trim`` (gain_db against s21_db at each corner)
-     - gain_db less s21_db is -0.24 / -0.23 / -0.14 dB
+     - gain_db less s21_db is -0.14 / -0.11 / -0.11 dB
    * - R7
      - The trim budget summed to 1.71 to 1.79 dB against a 1.5 dB window.
      - degrading
      - Re-summed to 1.25 dB with the zeroed pair, a 0.2 dB offset row and a settling line.
      - ``offset``, ``trim`` (settle_db, s21_trimmed)
-     - settle 0.149 / 0.112 / 0.210 dB, missed and pending; offset as in R2
+     - settle 0.022 / 0.054 / 0.064 dB; offset as in R2
    * - R8
      - The comparator fired 4 ns after the code change, before bias and detectors settled.
      - degrading
      - The comparator evaluates while ``clk`` is low in the second cycle of a bit, 6 ns after
        the change, and the logic takes the held decision at the next rising edge.
      - ``trim`` (settle_db on the step 16 to 8)
-     - settle 0.149 / 0.112 / 0.210 dB, missed and pending; the rest is the RF devices' thermal tail (doc/failures.rst)
+     - settle 0.022 / 0.054 / 0.064 dB; settle_cold_fast 0.244 dB at fast and -20 C, missed and pending (doc/failures.rst)
 
 Second review
 -------------
@@ -111,7 +114,7 @@ Second review
        tester applies the tone after that and then raises ``start``. The auto-zero holds on
        capacitors at MOS gates, and the longest wait it supports is stated in the datasheet.
      - ``trim`` (sequence as in the datasheet), ``offset`` (own row hold_drift over 2 us)
-     - with the zero ended before the tone, trim ends at 14.05 / 14.10 / 14.00 dB; hold_drift at 3 sigma 0.014 / 0.060 / 0.834 dB, missed at slow_cold and fast_hot and pending
+     - with the zero ended before the tone, trim ends at 14.02 / 14.21 / 13.60 dB; hold_drift at 3 sigma 0.006 / 0.005 / 0.007 dB
    * - 2
      - Mirror mismatch of 14 % shifts the end-code gains by about 3 dB at 3 sigma, so the
        search can end at code 0 or code 31 outside the window.
@@ -119,7 +122,7 @@ Second review
      - RF and mirror devices are built from several separate instances, and the end-code
        limits are own rows at 3 sigma of a mismatch run.
      - ``ends`` (own rows code0_gain and code31_gain, 10 samples, 3 sigma)
-     - code0_gain 12.18 / 11.48 / 12.10 dB; code31_gain 16.47 / 15.09 / 17.40 dB
+     - code0_gain 10.21 / 8.87 / 11.01 dB; code31_gain 15.68 / 14.23 / 16.76 dB, missed at slow_cold and pending
    * - 3
      - A tap with an rsil segment that tracks the termination depends on the absolute cmim
        value, and leaves 0.7 dB at wcs and 85 C with the cmim 10 % high.
@@ -130,21 +133,21 @@ Second review
        longer enters.
      - ``trim`` own crossing rows. The run with res and cap at opposite corners is not made
        yet and stands in the pending list.
-     - function 14.05 / 14.10 / 14.00 dB; function_cold_fast 14.06 dB; function_hot_slow 12.80 dB
+     - function 14.02 / 14.21 / 13.60 dB; function_cold_fast 13.47 dB; function_hot_slow 12.21 to 12.30 dB, missed and pending
    * - 4
      - No stability row runs at fast transistors and -20 C, the highest-gain condition.
      - blocking
      - Own rows for k_min, mu_min, mu1_min and mu2_min at fast_hot with the temperature set
        to -20 C.
      - ``sweep`` and ``stages`` own rows
-     - stability_k_cold_fast 2.37, stability_mu_cold_fast 1.056, stage 1 and 2 mu 1.079 and 1.055
+     - stability_k_cold_fast 2.96, stability_mu_cold_fast 1.022, stage 1 and 2 mu 1.016 and 1.036
    * - 5
      - A collector-to-base zero leaves 14 % of the area error at slow_cold, about 0.6 dB.
      - blocking
      - No collector-to-base zero is used. The detector currents are set by degeneration and
        the outputs are auto-zeroed (see R2).
      - ``offset`` at slow_cold
-     - offset -0.186 / -0.239 / -0.191 dB, missed at slow_cold and pending
+     - offset as in R2, missed at every corner and pending
 
 Review of the first cut
 -----------------------

@@ -44,73 +44,84 @@ ref_in --[50 ohm rppd, pad tuned]-----------|------------------> detector B --+ 
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` on this revision, with both gain
-stages and the bias DAC simulated from their capacitance extraction and every other block
-from its schematic (tt: 1.2 V, 27 C; slow_cold: 1.08 V, -20 C; fast_hot: 1.32 V, 85 C).
-Where a row asks for mismatch, the figure is the range of the samples or the mean plus or
-minus 3 sigma, as the row states. The rows marked *own* are the project's own rows in
-`signoff/silgam.toml`.
+Every figure below is from the clean-clone run of `.ci/run` at commit a84122e, and the
+datasheet (`doc/datasheet.rst`) gives the same table with the crossings, the model, the
+trim logic and the curves. Both gain stages and the bias DAC are simulated from their
+capacitance extraction and every other block from its schematic (tt: 1.2 V, 27 C;
+slow_cold: 1.08 V, -20 C; fast_hot: 1.32 V, 85 C). Where a row asks for mismatch, the figure
+is the range of the samples or the mean plus or minus 3 sigma, as the row states. The rows
+marked *own* are the project's own rows in `signoff/silgam.toml`, and *stretch* rows gate
+nothing. Sign-off's own table calls every netlist of this configuration "schematic", but each
+run's `cells.spice` holds the extracted stages and DAC.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| function_typical | 12.5 to 15.5 dB | 14.02 |  |  | trim | met |
-| function | 12.5 to 15.5 dB | 14.02 | 14.21 | 13.60 | trim | met |
-| s21_trimmed, 5 samples | 12.5 to 15.5 dB | 14.02 to 14.19 | 14.22 to 14.37 | 13.69 to 13.83 | trim | met |
-| search_cycles, 5 samples | at most 16 | 11 | 11 | 11 | trim | met |
-| s11, 57 to 64 GHz | at most -7 dB | -14.6 | -11.0 | -15.6 | trim | met |
-| power | at most 32 mW | 20.3 |  |  | trim | met |
-| vce_peak, at 1.32 V | at most 1.55 V | 1.387 | 1.384 | 1.386 | trim | met |
-| stability_k, 1 to 200 GHz | above 1 | 3.75 | 3.52 | 3.85 | sweep | met |
-| stability_mu, 1 to 200 GHz | above 1 | 1.022 | 1.022 | 1.022 | sweep | met |
-| dac_range | at least 6 dB | 6.42 | 6.27 | 6.79 | sweep | met |
-| dac_step | at most 0.5 dB | 0.485 | 0.488 | 0.494 | sweep | met |
-| dac_monotonic | at least 0 dB | 0.064 | 0.063 | 0.064 | sweep | met |
-| stage1_stability | above 1 | 1.023 | 1.026 | 1.020 | stages | met |
-| stage2_stability | above 1 | 1.056 | 1.064 | 1.048 | stages | met |
-| startup, after 1 us | at most 2 % | 0.060 | 0.064 | 0.121 | startup | met |
-| noise_figure | at most 7 dB | 6.49 | 6.64 | 6.54 | noise | met |
-| stage1_gmax (stretch) | within 3 dB | 14.0 | 12.8 | 15.3 | stages | missed, pending |
-| stage2_gmax (stretch) | within 3 dB | 13.5 | 12.6 | 14.6 | stages | missed, pending |
-| model_agreement, logic_bench, logic_reset, flow_setup, flow_hold, flow_route |  |  |  |  | model, logic, flow | not built, pending |
-| function_cold_fast (own, fast at -20 C) | 12.5 to 15.5 dB |  |  | 13.47 | trim | met |
-| vce_peak_cold_fast (own, fast at -20 C) | at most 1.55 V |  |  | 1.460 | trim | met |
-| function_hot_slow (own, slow at 85 C, 5 samples) | 12.5 to 15.5 dB |  | 12.21 to 12.29 |  | trim | missed, pending |
-| settle (own, step 16 to 8) | at most 0.1 dB | 0.023 | 0.055 | 0.064 | trim | met |
-| settle_cold_fast (own, fast at -20 C) | at most 0.1 dB |  |  | 0.245 | trim | missed, pending |
-| stability_k_cold_fast, stability_mu_cold_fast (own) | above 1 |  |  | 2.96, 1.022 | sweep | met |
-| dac_range_cold_high (own, slow at 1.32 V) | at least 6 dB |  | 5.71 |  | sweep | missed, pending |
-| dac_step_hot_low (own, fast at 1.08 V) | at most 0.5 dB |  |  | 0.508 | sweep | missed, pending |
-| stage1/2_stability_cold_fast (own) | above 1 |  |  | 1.016, 1.036 | stages | met |
-| code0_gain (own, mean + 3 sigma, 10 samples) | at most 13 dB | 10.19 | 8.84 | 10.99 | ends | met |
-| code31_gain (own, mean - 3 sigma, 10 samples) | at least 15 dB | 15.71 | 14.25 | 16.78 | ends | missed at slow_cold, pending |
-| code31_gain_hot_slow (own, slow at 85 C, 10 samples) | at least 15 dB |  | 12.13 |  | ends | missed, pending |
-| code16_gain_cold_fast (own, fast at -20 C) | at most 17 dB |  |  | 17.17 | ends | missed, pending |
-| tester_sensitivity (own) | at most 0.4 dB | 0.32 | 0.37 | 0.28 | tester | met |
-| balance_spread (own, sigma of 30 samples) | at most 0.083 dB | 0.048 | 0.048 | 0.048 | balance | met |
-| offset (own, 3 sigma, 10 samples) | -0.2 to 0.2 dB | -0.259 / +0.263 | -0.214 / +0.282 | -0.313 / +0.245 | offset | missed, pending |
-| hold_drift (own, over 2 us, 10 samples) | at most 0.05 dB | 0.006 | 0.005 | 0.007 | offset | met |
+| Row | Condition | Limit | tt | slow_cold | fast_hot | Bench, view | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical |  | 12.5 to 15.5 dB | 14.02 |  |  | trim, extracted | met |
+| function |  | 12.5 to 15.5 dB | 14.02 | 14.21 | 13.60 | trim, extracted | met |
+| s21_trimmed | 5 samples | 12.5 to 15.5 dB | 13.95 to 14.14 | 14.07 to 14.34 | 13.47 to 13.76 | trim, extracted | met |
+| search_cycles | 5 samples | at most 16 cycles | 11 | 11 | 11 | trim, extracted | met |
+| stability_k |  | at least 1 | 3.75 | 3.52 | 3.85 | sweep, extracted | met |
+| stability_mu |  | at least 1 | 1.022 | 1.022 | 1.022 | sweep, extracted | met |
+| s11 |  | at most -7 dB | -14.61 | -10.96 | -15.60 | trim, extracted | met |
+| dac_range |  | at least 6 dB | 6.42 | 6.27 | 6.79 | sweep, extracted | met |
+| dac_step |  | at most 0.5 dB | 0.484 | 0.488 | 0.494 | sweep, extracted | met |
+| dac_monotonic |  | at least 0 dB | 0.064 | 0.063 | 0.064 | sweep, extracted | met |
+| power |  | at most 32 mW | 20.31 |  |  | trim, extracted | met |
+| vce_peak | vdd 1.32 | at most 1.55 V | 1.387 | 1.384 | 1.386 | trim, extracted | met |
+| model_agreement |  | at most 1 dB | 0.068 | 0.088 | 0.079 | model, model and extracted | met |
+| stage1_stability |  | at least 1 | 1.022 | 1.026 | 1.020 | stages, extracted | met |
+| stage2_stability |  | at least 1 | 1.056 | 1.064 | 1.048 | stages, extracted | met |
+| startup |  | at most 2 % | 0.060 | 0.064 | 0.121 | startup, extracted | met |
+| stage1_gmax (stretch) |  | at most 3 dB | 13.99 | 12.85 | 15.28 | stages, extracted | missed, pending |
+| stage2_gmax (stretch) |  | at most 3 dB | 13.51 | 12.57 | 14.62 | stages, extracted | missed, pending |
+| noise_figure (stretch) |  | at most 7 dB | 6.60 | 6.18 | 7.27 | noise, extracted | missed, pending |
+| logic_bench | Icarus and Verilator, no transistor corner | at most 0 failures | 0 |  |  | logic, model and RTL | met |
+| logic_reset | Icarus and Verilator, no transistor corner | at most 0 outputs | 0 |  |  | logic, model and RTL | met |
+| flow_setup | slow and fast Liberty, 5 % derate | at least 0 ns | 0.453 |  |  | flow, routed logic | met |
+| flow_hold | slow and fast Liberty, 5 % derate | at least 0 ns | 0.122 |  |  | flow, routed logic | met |
+| flow_route | slow and fast Liberty, 5 % derate | at most 0 violations | 0 |  |  | flow, routed logic | met |
+| function_cold_fast (own) | temp -20 | 12.5 to 15.5 dB |  |  | 13.47 | trim, extracted | met |
+| vce_peak_cold_fast (own) | temp -20 | at most 1.55 V |  |  | 1.460 | trim, extracted | met |
+| function_hot_slow (own) | temp 85; 5 samples | 12.5 to 15.5 dB |  | 12.21 to 12.30 |  | trim, extracted | missed, pending |
+| stability_k_cold_fast (own) | temp -20 | at least 1 |  |  | 2.96 | sweep, extracted | met |
+| stability_mu_cold_fast (own) | temp -20 | at least 1 |  |  | 1.022 | sweep, extracted | met |
+| dac_range_cold_high (own) | vdd 1.32 | at least 6 dB |  | 5.71 |  | sweep, extracted | missed, pending |
+| dac_step_hot_low (own) | vdd 1.08 | at most 0.5 dB |  |  | 0.508 | sweep, extracted | missed, pending |
+| stage1_stability_cold_fast (own) | temp -20 | at least 1 |  |  | 1.016 | stages, extracted | met |
+| stage2_stability_cold_fast (own) | temp -20 | at least 1 |  |  | 1.036 | stages, extracted | met |
+| code0_gain (own) | 10 samples, mean plus 3 sigma | at most 13 dB | 10.21 | 8.87 | 11.01 | ends, extracted | met |
+| code31_gain (own) | 10 samples, mean less 3 sigma | at least 15 dB | 15.68 | 14.23 | 16.76 | ends, extracted | missed, pending |
+| code31_gain_hot_slow (own) | temp 85; 10 samples, mean less 3 sigma | at least 15 dB |  | 12.12 |  | ends, extracted | missed, pending |
+| code16_gain_cold_fast (own) | temp -20 | at most 17 dB |  |  | 17.17 | ends, extracted | missed, pending |
+| offset (own) | 10 samples, mean -/+ 3 sigma | -0.2 to 0.2 dB | -0.256 / 0.262 | -0.214 / 0.280 | -0.320 / 0.244 | offset, schematic | missed, pending |
+| hold_drift (own) | 10 samples, mean plus 3 sigma | at most 0.05 dB | 0.006 | 0.005 | 0.007 | offset, schematic | met |
+| settle_cold_fast (own) | temp -20 | at most 0.1 dB |  |  | 0.244 | trim, extracted | missed, pending |
+| settle (own) |  | at most 0.1 dB | 0.022 | 0.054 | 0.064 | trim, extracted | met |
+| tester_sensitivity (own) |  | at most 0.4 dB | 0.323 | 0.367 | 0.281 | tester, extracted | met |
+| balance_gain (own) |  | 13.66 to 14.34 dB | 14.02 | 14.30 | 13.71 | model, model and extracted | met |
+| balance_spread (own) | 30 samples, sigma | at most 0.083 dB | 0.054 | 0.055 | 0.054 | balance, schematic | met |
 
 The drawn cells have their own configurations of kind analog, each with one locked row on
 the cell alone, simulated from its extraction in the same run. All three pass DRC, LVS and
-their rows (SIGNOFF PASS), and both planted faults are caught.
+their rows (SIGNOFF PASS).
 
 | Cell | Area | Wiring | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| stage1_core | 20,602 um2 | 237 fF | stage1_stability (stage alone, mu, codes 0 and 31) | 1.023 | 1.026 | 1.020 |
+| stage1_core | 20,602 um2 | 237 fF | stage1_stability (stage alone, mu, codes 0 and 31) | 1.022 | 1.026 | 1.020 |
 | stage2_core | 1,302 um2 | 31 fF | stage2_stability (stage alone, mu, codes 0 and 31) | 1.056 | 1.064 | 1.048 |
 | bias_dac | 157,809 um2 | 8.7 pF | dac_monotonic (least step of either output, uA) | 7.10 | 6.28 | 7.54 |
 
-The trimmed code is 15 at tt, 29 at slow_cold and 9 at fast_hot. A trim run took 137 to
-189 CPU-seconds in that run (the bench prints its own ngspice CPU time), against a budget of
-3 minutes, which the three nominal runs, with their settling decks, miss by up to 9 s. The
-crossings of process, supply, temperature and passives are in the datasheet; they were run on
-the schematic before the core was drawn.
+The trimmed code is 15 at tt, 29 at slow_cold and 9 at fast_hot, and each of the 27 trim
+runs took 126 to 164 CPU-seconds (the bench prints its own ngspice CPU time), against a
+budget of 3 minutes. The routed trim logic has 103 cells on 1600 um2. All four planted faults
+(a missing mirror via, a DAC bit weight, the tap's bottom capacitor and a late bit clear in
+the logic) are caught by their rows. The model-level trim yield, the crossings of process,
+supply, temperature and passives, and the curves are in the datasheet.
 
 `.ci/run` in a clean clone, with an empty HOME, ended with SIGNOFF OPEN for silgam (every
-failure on the pending list) and SIGNOFF PASS for the three drawn cells, in 16.1 minutes on
-8 cores, and its user time, which holds every `signoff run`, was 116.6 CPU-minutes against a
-budget of 120. The figures above are from the run before it, on the same design, which
-differed from it by at most 0.003 dB.
+failure on the pending list) and SIGNOFF PASS for the three drawn cells, in 16.0 minutes on
+8 cores, and its user time, which holds every `signoff run`, was 110.8 CPU-minutes (plus
+1.3 of system time) against a budget of 120.
 
 ## Sign-off
 
