@@ -141,7 +141,7 @@ yet, are listed with their reasons in `signoff/pending`, which CI prints.
 | `make pex` | Magic's extraction of the DAC with its MOS fingers joined again by `layout/merge_fingers.py`, which the chip's benches simulate |
 | `make trim` | The closed-loop trim at the typical corner, printing the chosen code, the gain and the power |
 | `make test` | The set-up, the unit tests, the layout, the rule measurements and the DAC's extraction, then the whole sign-off run on each configuration in `signoff/` |
-| `make plots` | Remakes the datasheet's curves and the PNG pictures of the three drawn cells |
+| `make plots` | Remakes the datasheet's curves from the sweep, noise and noise curve benches (through `doc/curves.toml`) and the PNG pictures of the three drawn cells |
 | `make model-yield` | 1000 model-level trims at each corner with seeded offset, tap and mirror draws, written to `doc/model_yield.txt` (outside CI) |
 | `make model-curves` | The model's gain against frequency and temperature, and the model against the transistors, as `doc/model_gain.png` and `doc/model_agreement.png` (outside CI) |
 | `make crossings` | The block benches once at each crossing of process, supply, temperature and passives that the locked corners miss, from `crossings/silgam_crossings.toml` (outside CI) |
