@@ -137,9 +137,9 @@ The logic (``rtl/silgam_trim.sv``) sits beside the chip and is clocked by ``clk`
      - the bit is cleared if ``high``, and the next bit is set; ``done`` rises after bit 0
 
 The comparator's decision reads ``high`` when the output tap is above the reference, that
-is when the gain is above the balance gain of 14 dB, and a decision exactly at the
-threshold reads low. The search therefore ends on the largest code whose gain is not above
-the balance gain, or on code 0.
+is when the gain is above the balance gain of 14 dB (the model reads a balance of exactly
+0 dB as low). Because the gain rises with the code, the search ends on the largest code
+whose gain is not above the balance gain, or on code 0.
 
 The stock OpenROAD flow of the kit (``flow/run_flow.sh``, ``flow/config.mk``,
 ``flow/constraint.sdc``) takes the logic to detailed routing at the slow and fast Liberty
