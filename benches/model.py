@@ -12,6 +12,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+from hierarchy import absolute_includes  # noqa: E402
+
 MODEL = ROOT / "model" / "silgam_model.sv"
 POINTS_DRIVER = ROOT / "model" / "silgam_model_points.sv"
 
@@ -69,13 +73,7 @@ def header_at(header_text, temp):
 # decks
 
 def fixture_lines(name):
-    lines = []
-    for line in (ROOT / "benches" / name).read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            line = f".include {ROOT / words[1]}"
-        lines.append(line)
-    return lines
+    return absolute_includes(ROOT / "benches" / name, ROOT)
 
 
 def code_lines(code):

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from hierarchy import device_pins, read_subcircuits  # noqa: E402
+from hierarchy import absolute_includes, device_pins, read_subcircuits  # noqa: E402
 
 PERIOD = 4e-9
 TONE_HZ = 60e9
@@ -238,21 +238,10 @@ def settle_deck(env, step_at, first, second, window_end):
     return lines
 
 
-def fixture_lines():
-    """The S-parameter fixture that the sweep decks share, with its includes made absolute."""
-    lines = []
-    for line in (ROOT / "benches" / "chip_sp.sp").read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            line = f".include {ROOT / words[1]}"
-        lines.append(line)
-    return lines
-
-
 def sp_deck(env, code):
     lines = ["silgam S-parameters at the trimmed code",
              f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-             *fixture_lines(), OP_OPTIONS,
+             *absolute_includes(ROOT / "benches" / "chip_sp.sp", ROOT), OP_OPTIONS,
              ".control", "set num_threads=1"]
     lines += [f"alterparam b{bit} = {code >> bit & 1}" for bit in range(5)]
     lines += [

@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
+import hierarchy  # noqa: E402
 from hierarchy import NetlistError, device_pins, read_subcircuits  # noqa: E402
 
 CELLS = """
@@ -45,3 +46,16 @@ def test_port_count_mismatch_fails():
 def test_unclosed_subcircuit_fails():
     with pytest.raises(NetlistError, match="never closed"):
         read_subcircuits([".subckt open a b\nr1 a b 1\n"])
+
+
+def test_absolute_includes_rewrites_only_includes(tmp_path):
+    deck = tmp_path / "fixture.sp"
+    deck.write_text("title\n.include top/chip.sp\n.INCLUDE cells/a.sp\n* .include not/this.sp\nr1 a b 1k\n")
+    lines = hierarchy.absolute_includes(deck, "/project")
+    assert lines == ["title", ".include /project/top/chip.sp", ".include /project/cells/a.sp",
+                     "* .include not/this.sp", "r1 a b 1k"]
+
+
+def test_absolute_includes_missing_deck_fails(tmp_path):
+    with pytest.raises(OSError):
+        hierarchy.absolute_includes(tmp_path / "absent.sp", "/project")

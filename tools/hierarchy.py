@@ -1,6 +1,7 @@
 """Flattened device pins of a SPICE hierarchy, named as ngspice names them."""
 
 import re
+from pathlib import Path
 
 
 class NetlistError(ValueError):
@@ -75,3 +76,14 @@ def device_pins(subcircuits, top, device, pins, path="", mapping=None):
                 raise NetlistError(f"{full}: {len(resolved)} nodes for {len(child_ports)} ports of {model}")
             found += device_pins(subcircuits, model, device, pins, f"{full}.", dict(zip(child_ports, resolved)))
     return found
+
+
+def absolute_includes(path, root):
+    """A deck's lines with each .include made absolute from the project's root."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            line = f".include {Path(root) / words[1]}"
+        lines.append(line)
+    return lines
