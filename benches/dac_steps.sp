@@ -32,7 +32,7 @@ rcode2 code_source2 code2 1k
 rcode3 code_source3 code3 1k
 rcode4 code_source4 code4 1k
 
-xdac iref code4 code3 code2 code1 code0 out1 out2 vdd vss bias_dac
+xdac iref code4 code3 code2 code1 code0 out1 out2 out3 vdd vss bias_dac
 
 * loads copy the stage mirrors, so each output sits at its own headroom; they are kept
 * cool because self-heating only slows the operating point here
@@ -45,6 +45,10 @@ vsense2 out2 load2 0
 xload2a load2 load2 tail2 vss npn13G2 Nx=1 selft=0
 xload2b load2 load2 tail2 vss npn13G2 Nx=1 selft=0
 xdegen2 tail2 vss vss rsil w=2u l=11.03u
+vsense3 out3 load3 0
+xload3a load3 load3 tail3 vss npn13G2 Nx=1 selft=0
+xload3b load3 load3 tail3 vss npn13G2 Nx=1 selft=0
+xdegen3 tail3 vss vss rsil w=2u l=11.03u
 
 * a shunt on every node shortens the gmin stepping that the drawn netlist needs at some codes
 .options rshunt=1e12
@@ -57,24 +61,28 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
  let point = $code * 10
  set index = "$&point"
  let now1 = i(vsense1)[$index] * 1e6
- let now2 = i(vsense2)[$index] * 1e6
  if $code > 0
   let step1 = now1 - $last1
-  let step2 = now2 - $last2
   if step1 < $least
    set least = "$&step1"
   end
-  if step2 < $least
-   set least = "$&step2"
-  end
  end
  set last1 = "$&now1"
- set last2 = "$&now2"
- if $code = 0
-  echo "# code 0: out1 $last1 ua, out2 $last2 ua"
- end
 end
-echo "# code 31: out1 $last1 ua, out2 $last2 ua"
+let out1 = i(vsense1) * 1e6
+let out2 = i(vsense2) * 1e6
+let out3 = i(vsense3) * 1e6
+let spread2 = vecmax(out2) - vecmin(out2)
+let spread3 = vecmax(out3) - vecmin(out3)
+let low1 = out1[0]
+let low2 = out2[0]
+let low3 = out3[0]
+let high1 = out1[310]
+let high2 = out2[310]
+let high3 = out3[310]
+echo "# code 0: out1 $&low1 ua, out2 $&low2 ua, out3 $&low3 ua"
+echo "# code 31: out1 $&high1 ua, out2 $&high2 ua, out3 $&high3 ua"
+echo "# out2 and out3 move $&spread2 and $&spread3 ua over the codes"
 echo "step_min_ua = $least"
 .endc
 .end

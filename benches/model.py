@@ -21,13 +21,26 @@ POINTS_DRIVER = ROOT / "model" / "silgam_model_points.sv"
 
 FIT_CODES = [0, 4, 10, 20, 31]
 CHECK_CODES = [2, 7, 15, 26]
-TEMP_RANGE = (-20.0, 85.0)
+FULL_CODE = 31
+TEMP_FIT_C = 27.0
+FIT_TEMPS = (-20.0, 27.0, 85.0)
+MIDPOINT_TEMPS = (3.5, 56.0)
 BAND_GHZ = [57.0, 58.0, 59.0, 60.0, 61.0, 62.0, 63.0, 64.0]
 CENTRE_GHZ = 60.0
 
 # order of the model's parameters, as silgam_model.sv names them
-PARAMETERS = ["TEMP_FIT_C", "GAIN_TOP_DB", "CODE_ZERO", "CODE_KNEE", "TOP_DB_PER_K", "ZERO_PER_K",
-              "KNEE_PER_K", "SLOPE_DB_PER_GHZ", "CURVE_DB_PER_GHZ2", "TARGET_DB", "OFFSET_DB"]
+PARAMETERS = ["TEMP_FIT_C", "GAIN_TOP_DB", "TOP_DB_PER_K", "TOP_DB_PER_K2", "CODE_ZERO", "ZERO_PER_K",
+              "ZERO_PER_K2", "LAW_DB_PER_DECADE", "LAW_PER_K", "LAW_PER_K2", "SLOPE_DB_PER_GHZ",
+              "CURVE_DB_PER_GHZ2", "TARGET_DB", "OFFSET_DB"]
+
+# each law term and its names at TEMP_FIT_C, per kelvin and per kelvin squared
+TERMS = {"top": ("GAIN_TOP_DB", "TOP_DB_PER_K", "TOP_DB_PER_K2"),
+         "zero": ("CODE_ZERO", "ZERO_PER_K", "ZERO_PER_K2"),
+         "slope": ("LAW_DB_PER_DECADE", "LAW_PER_K", "LAW_PER_K2")}
+
+# zero, in DAC steps, searched on a log grid; a best fit at either end means that the law does not
+# describe the data (at the top end the gain is straight in code)
+ZERO_GRID = np.geomspace(0.2, 5000.0, 300)
 
 # log lines that void an ngspice run
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|interrupted due to error|timestep too small|no such command|"
@@ -49,16 +62,13 @@ def environment():
 
 # temperatures
 
-def far_temperature(corner_temp):
-    low, high = TEMP_RANGE
-    return high if high - corner_temp >= corner_temp - low else low
-
-
-def check_temperatures(corner_temp, far_temp):
-    """The midpoint of the two fit temperatures, and each end of the range that the fit left out."""
-    checks = [(corner_temp + far_temp) / 2]
-    checks += [end for end in TEMP_RANGE if end not in (corner_temp, far_temp)]
-    return checks
+def sweep_plan(corner_temp):
+    """Every temperature swept, with the codes swept at each: all 32 at the corner's own."""
+    plan = {temp: sorted(set(FIT_CODES + CHECK_CODES)) for temp in FIT_TEMPS}
+    for temp in MIDPOINT_TEMPS:
+        plan.setdefault(temp, list(CHECK_CODES))
+    plan[corner_temp] = list(range(32))
+    return plan
 
 
 def header_at(header_text, temp):
@@ -171,54 +181,61 @@ def read_balance(text):
 
 # fit
 
-def law(codes, top, zero, knee):
-    current = zero + np.asarray(codes, dtype=float)
-    return top + 40 * np.log10(current / (current + knee))
+def law(codes, top, zero, slope):
+    codes = np.asarray(codes, dtype=float)
+    return top + slope * np.log10((zero + codes) / (zero + FULL_CODE))
 
 
-def fit_law(codes, gains, iterations=200):
-    """Least-squares top, zero and knee of the law, by Levenberg-Marquardt from the best of a coarse grid."""
+def law_for_zero(codes, gains, zero):
+    """Least-squares top and slope at a given zero, and the sum of squared residuals."""
+    basis = np.column_stack([np.ones_like(codes), np.log10((zero + codes) / (zero + FULL_CODE))])
+    (top, slope), *_ = np.linalg.lstsq(basis, gains, rcond=None)
+    cost = float(np.sum((basis @ (top, slope) - gains) ** 2))
+    return float(top), float(slope), cost
+
+
+def fit_law(codes, gains):
+    """Least-squares top, zero and slope: a log grid over zero, then a golden-section search between
+    the best point's neighbours, with top and slope solved linearly at each zero."""
     codes = np.asarray(codes, dtype=float)
     gains = np.asarray(gains, dtype=float)
-    if codes.size < 4:
+    if codes.shape != gains.shape:
+        raise BenchError(f"{codes.size} codes and {gains.size} gains")
+    if np.unique(codes).size < 4:
         raise BenchError("the law needs at least four codes for a fit with a residual")
+    if codes.min() < 0 or codes.max() > FULL_CODE or not np.all(np.isfinite(gains)):
+        raise BenchError(f"codes {codes.tolist()} or gains {gains.tolist()} out of range")
 
-    def top_for(zero, knee):
-        return float(np.mean(gains - law(codes, 0.0, zero, knee)))
+    costs = [law_for_zero(codes, gains, zero)[2] for zero in ZERO_GRID]
+    best = int(np.argmin(costs))
+    if best in (0, ZERO_GRID.size - 1):
+        raise BenchError(f"the law's fit failed: the best zero is at the end of its grid ({ZERO_GRID[best]:g} "
+                         f"steps), gains {np.round(gains, 3).tolist()} at codes {codes.astype(int).tolist()}")
 
-    def cost(params):
-        return float(np.sum((law(codes, *params) - gains) ** 2))
-
-    grid = np.geomspace(0.5, 200.0, 60)
-    start = min(((top_for(zero, knee), zero, knee) for zero in grid for knee in grid), key=cost)
-    params = np.array(start)
-    damping = 1e-3
-    for _ in range(iterations):
-        top, zero, knee = params
-        current = zero + codes
-        residual = law(codes, *params) - gains
-        scale = 40 / math.log(10)
-        jacobian = np.column_stack([np.ones_like(codes),
-                                    scale * (1 / current - 1 / (current + knee)),
-                                    -scale / (current + knee)])
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ residual
-        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
-        trial = params + step
-        if trial[1] > 0 and trial[2] > 0 and cost(trial) < cost(params):
-            converged = np.max(np.abs(step)) < 1e-9
-            params = trial
-            damping = max(damping / 3, 1e-12)
-            if converged:
-                break
+    # golden section on log zero
+    low, high = math.log(ZERO_GRID[best - 1]), math.log(ZERO_GRID[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if law_for_zero(codes, gains, math.exp(left))[2] < law_for_zero(codes, gains, math.exp(right))[2]:
+            high = right
         else:
-            damping *= 10
-            if damping > 1e12:
-                break
-    top, zero, knee = (float(value) for value in params)
-    if not (zero > 0 and knee > 0 and all(math.isfinite(value) for value in params)):
-        raise BenchError(f"the law's fit failed: top {top}, zero {zero}, knee {knee}")
-    return top, zero, knee
+            low = left
+    zero = math.exp((low + high) / 2)
+    top, slope, _ = law_for_zero(codes, gains, zero)
+    if not all(math.isfinite(value) for value in (top, zero, slope)) or slope <= 0:
+        raise BenchError(f"the law's fit failed: top {top}, zero {zero}, slope {slope}")
+    return top, zero, slope
+
+
+def quadratic_in_temp(temps, values, centre=TEMP_FIT_C):
+    """Value, first and second coefficient of a quadratic in (T - centre) through three points."""
+    temps = np.asarray(temps, dtype=float)
+    if temps.size != 3 or np.unique(temps).size != 3:
+        raise BenchError(f"a quadratic in temperature needs three different temperatures, not {temps.tolist()}")
+    delta = temps - centre
+    basis = np.column_stack([np.ones(3), delta, delta ** 2])
+    return tuple(float(value) for value in np.linalg.solve(basis, np.asarray(values, dtype=float)))
 
 
 def fit_band(offsets_ghz, rises_db):
@@ -232,33 +249,39 @@ def fit_band(offsets_ghz, rises_db):
     return float(slope), float(curve)
 
 
-def fit_model(gains_at, corner_temp, far_temp, target_db):
-    """Model parameters from S21 over the band at the fit codes, at the corner's and the far temperature."""
+def fit_model(gains_at, target_db, temps=FIT_TEMPS):
+    """Model parameters from S21 over the band at the fit codes and the three fit temperatures."""
     centre = BAND_GHZ.index(CENTRE_GHZ)
-    laws = {}
+    laws = []
     offsets, rises = [], []
-    for temp in (corner_temp, far_temp):
+    for temp in temps:
+        if temp not in gains_at:
+            raise BenchError(f"no sweep at {temp:g} C to fit")
         gains = gains_at[temp]
-        laws[temp] = fit_law(FIT_CODES, [gains[code][centre] for code in FIT_CODES])
+        laws.append(fit_law(FIT_CODES, [gains[code][centre] for code in FIT_CODES]))
         for code in FIT_CODES:
             offsets += [frequency - CENTRE_GHZ for frequency in BAND_GHZ]
             rises += list(gains[code] - gains[code][centre])
     slope, curve = fit_band(offsets, rises)
-    span = far_temp - corner_temp
-    (top, zero, knee), (top_far, zero_far, knee_far) = laws[corner_temp], laws[far_temp]
-    return {
-        "TEMP_FIT_C": corner_temp,
-        "GAIN_TOP_DB": top,
-        "CODE_ZERO": zero,
-        "CODE_KNEE": knee,
-        "TOP_DB_PER_K": (top_far - top) / span,
-        "ZERO_PER_K": (zero_far - zero) / span,
-        "KNEE_PER_K": (knee_far - knee) / span,
-        "SLOPE_DB_PER_GHZ": slope,
-        "CURVE_DB_PER_GHZ2": curve,
-        "TARGET_DB": target_db,
-        "OFFSET_DB": 0.0,
-    }
+    parameters = {"TEMP_FIT_C": TEMP_FIT_C}
+    for index, (term, names) in enumerate(TERMS.items()):
+        parameters.update(zip(names, quadratic_in_temp(temps, [fitted[index] for fitted in laws])))
+    parameters.update({"SLOPE_DB_PER_GHZ": slope, "CURVE_DB_PER_GHZ2": curve, "TARGET_DB": target_db,
+                       "OFFSET_DB": 0.0})
+    return {name: parameters[name] for name in PARAMETERS}
+
+
+def law_terms(parameters, temp):
+    delta = temp - parameters["TEMP_FIT_C"]
+    return {term: parameters[value] + parameters[per_k] * delta + parameters[per_k2] * delta ** 2
+            for term, (value, per_k, per_k2) in TERMS.items()}
+
+
+def python_model(parameters, code, temp, frequency):
+    terms = law_terms(parameters, temp)
+    offset = frequency - CENTRE_GHZ
+    return (float(law([code], terms["top"], terms["zero"], terms["slope"])[0])
+            + parameters["SLOPE_DB_PER_GHZ"] * offset + parameters["CURVE_DB_PER_GHZ2"] * offset ** 2)
 
 
 def law_error(parameters, gains_at, frequencies):
@@ -270,16 +293,6 @@ def law_error(parameters, gains_at, frequencies):
                 model = python_model(parameters, code, temp, frequency)
                 worst = max(worst, abs(model - float(gains[code][BAND_GHZ.index(frequency)])))
     return worst
-
-
-def python_model(parameters, code, temp, frequency):
-    delta = temp - parameters["TEMP_FIT_C"]
-    top = parameters["GAIN_TOP_DB"] + parameters["TOP_DB_PER_K"] * delta
-    zero = parameters["CODE_ZERO"] + parameters["ZERO_PER_K"] * delta
-    knee = parameters["CODE_KNEE"] + parameters["KNEE_PER_K"] * delta
-    offset = frequency - CENTRE_GHZ
-    return (float(law([code], top, zero, knee)[0]) + parameters["SLOPE_DB_PER_GHZ"] * offset
-            + parameters["CURVE_DB_PER_GHZ2"] * offset ** 2)
 
 
 def worst_difference(pairs):
@@ -354,15 +367,12 @@ def main():
     header_text = Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = env["SIGNOFF_NETLIST"]
     corner_temp = float(env["SIGNOFF_TEMP"])
-    far_temp = far_temperature(corner_temp)
-    checks = check_temperatures(corner_temp, far_temp)
+    plan = sweep_plan(corner_temp)
 
-    # one deck a temperature: every code at the corner's, the fit codes and a few others elsewhere
-    plan = {corner_temp: list(range(32)), far_temp: sorted(FIT_CODES + CHECK_CODES)}
-    for temp in checks:
-        plan[temp] = CHECK_CODES
+    # one deck a temperature
     gains_at = {}
-    for index, (temp, codes) in enumerate(plan.items()):
+    for index, temp in enumerate(sorted(plan)):
+        codes = plan[temp]
         header = directory / f"header_{index}.spice"
         header.write_text(header_at(header_text, temp))
         text = run_ngspice(sweep_deck(header, netlist, codes, f"silgam s21 at {temp:g} c"), f"sweep_{index}",
@@ -374,16 +384,16 @@ def main():
 
     balance = read_balance(run_ngspice(balance_deck(env["SIGNOFF_HEADER"], netlist), "balance", directory))
 
-    parameters = fit_model(gains_at, corner_temp, far_temp, balance)
-    fitted = {temp: gains_at[temp] for temp in (corner_temp, far_temp)}
+    parameters = fit_model(gains_at, balance)
+    fitted = {temp: gains_at[temp] for temp in FIT_TEMPS}
     fit_error = law_error(parameters, fitted, [CENTRE_GHZ])
     band_error = law_error(parameters, fitted, BAND_GHZ)
     (directory / "fit.json").write_text(json.dumps(parameters, indent=2) + "\n")
 
     # the model at every point at 60 GHz; the checks are those that the fit left out
     centre = BAND_GHZ.index(CENTRE_GHZ)
-    points = [(code, temp, CENTRE_GHZ) for temp, codes in plan.items() for code in codes]
-    fitted_points = {(code, temp) for temp in (corner_temp, far_temp) for code in FIT_CODES}
+    points = [(code, temp, CENTRE_GHZ) for temp in sorted(plan) for code in plan[temp]]
+    fitted_points = {(code, temp) for temp in FIT_TEMPS for code in FIT_CODES}
     model = model_points(parameters, points, directory,
                          source=f"fitted by benches/model.py at {os.environ.get('SIGNOFF_CORNER', 'this corner')}")
     transistors = [float(gains_at[temp][code][centre]) for code, temp, _ in points]
@@ -397,22 +407,18 @@ def main():
             table.write(f"{point_code},{point_temp:g},{frequency:g},{transistor:.4f},{value:.4f},{use}\n")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# fit at {corner_temp:g} and {far_temp:g} C, codes {FIT_CODES}; {len(checked)} checks at "
-          f"{', '.join(f'{temp:g}' for temp in plan)} C; worst at code {code}, {temp:g} C")
+    print(f"# fit at {', '.join(f'{value:g}' for value in FIT_TEMPS)} C, codes {FIT_CODES}; {len(checked)} checks "
+          f"at {', '.join(f'{value:g}' for value in sorted(plan))} C; worst at code {code}, {temp:g} C")
     print(f"# ngspice and icarus cpu time {used.ru_utime + used.ru_stime:.0f} s on one core")
     print(f"s21_error_db = {error:.4f}")
+    print(f"worst_code = {code}")
+    print(f"worst_temp_c = {temp:g}")
     print(f"fit_error_db = {fit_error:.4f}")
     print(f"band_error_db = {band_error:.4f}")
     print(f"target_db = {parameters['TARGET_DB']:.4f}")
-    print(f"temp_fit_c = {parameters['TEMP_FIT_C']:g}")
-    print(f"gain_top_db = {parameters['GAIN_TOP_DB']:.4f}")
-    print(f"code_zero = {parameters['CODE_ZERO']:.4f}")
-    print(f"code_knee = {parameters['CODE_KNEE']:.4f}")
-    print(f"top_db_per_k = {parameters['TOP_DB_PER_K']:.6f}")
-    print(f"zero_per_k = {parameters['ZERO_PER_K']:.6f}")
-    print(f"knee_per_k = {parameters['KNEE_PER_K']:.6f}")
-    print(f"slope_db_per_ghz = {parameters['SLOPE_DB_PER_GHZ']:.5f}")
-    print(f"curve_db_per_ghz2 = {parameters['CURVE_DB_PER_GHZ2']:.5f}")
+    for name in PARAMETERS:
+        if name not in ("TARGET_DB", "OFFSET_DB"):
+            print(f"{name.lower()} = {parameters[name]:.7g}")
 
 
 if __name__ == "__main__":

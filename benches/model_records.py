@@ -69,8 +69,19 @@ def read_points(corner):
              "model_db": float(row["model_db"]), "use": row["use"]} for row in rows]
 
 
+def corner_temperature(corner, points):
+    """The temperature at which the model bench swept all 32 codes, the corner's own."""
+    codes_at = {}
+    for point in points:
+        codes_at.setdefault(point["temp_c"], set()).add(point["code"])
+    full = [temp for temp, codes in codes_at.items() if codes == set(range(32))]
+    if len(full) != 1:
+        raise RecordError(f"the model bench at {corner} swept all 32 codes at {len(full)} temperatures, one expected")
+    return full[0]
+
+
 def mirror_sigma(corner, points):
-    temp = read_fit(corner)["TEMP_FIT_C"]
+    temp = corner_temperature(corner, points)
     nominal = [point["transistor_db"] for point in points if point["code"] == 0 and point["temp_c"] == temp]
     if len(nominal) != 1:
         raise RecordError(f"no single transistor gain at code 0 and {temp:g} C at {corner}")
@@ -87,15 +98,15 @@ def draws(corner, count, mirror_db):
                             generator.normal(0, TAP_SIGMA_DB, count)])
 
 
-def run_trims(parameters, rows, folder, name):
-    """The search of silgam_trim.sv against the model, one trim for each row (mirror, offset, tap in dB)."""
+def run_trims(parameters, temp, rows, folder, name):
+    """The search of silgam_trim.sv against the model at temp, one trim for each row (mirror, offset, tap in dB)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bench.parameter_include(parameters, folder / "model_parameters.svh", "fitted by benches/model.py")
     draws_file = folder / f"{name}.txt"
     draws_file.write_text("".join(f"{mirror:.6f} {offset:.6f} {tap:.6f}\n" for mirror, offset, tap in rows))
     text = bench.icarus([bench.MODEL, TRIM_LOGIC, TRIMS_DRIVER], "silgam_model_trims", folder, folder,
-                        [f"+draws={draws_file.name}", f"+temp_c={parameters['TEMP_FIT_C']}"], name)
+                        [f"+draws={draws_file.name}", f"+temp_c={temp}"], name)
     return read_trims(text, len(rows))
 
 
@@ -129,8 +140,8 @@ def summarise(gains, window=WINDOW_DB):
             "highest": float(gains.max()), "worst": worst}
 
 
-def trimmed_code(parameters, folder):
-    return run_trims(parameters, [(0.0, 0.0, 0.0)], folder, "nominal_trim")[0]["code"]
+def trimmed_code(parameters, temp, folder):
+    return run_trims(parameters, temp, [(0.0, 0.0, 0.0)], folder, "nominal_trim")[0]["code"]
 
 
 # yield
@@ -150,10 +161,11 @@ def model_yield(output):
     for corner in CORNERS:
         parameters = read_fit(corner)
         points = read_points(corner)
+        temp = corner_temperature(corner, points)
         mirror = mirror_sigma(corner, points)
         folder = RUNS / "yield" / corner
-        nominal = trimmed_code(parameters, folder)
-        trims = run_trims(parameters, draws(corner, TRIMS, mirror), folder, "trims")
+        nominal = trimmed_code(parameters, temp, folder)
+        trims = run_trims(parameters, temp, draws(corner, TRIMS, mirror), folder, "trims")
         longest = max(trim["cycles"] for trim in trims)
         if longest > 16:
             raise RecordError(f"a search at {corner} took {longest} cycles")
@@ -188,9 +200,9 @@ def model_curves(gain_png, agreement_png):
     figure, (band_axes, temp_axes) = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for corner in CORNERS:
         parameters = read_fit(corner)
+        temp = corner_temperature(corner, read_points(corner))
         folder = RUNS / "curves" / corner
-        code = trimmed_code(parameters, folder)
-        temp = parameters["TEMP_FIT_C"]
+        code = trimmed_code(parameters, temp, folder)
         band = [(code, temp, frequency) for frequency in frequencies]
         span = [(code, value, 60.0) for value in temperatures]
         values = bench.model_points(parameters, band + span, folder, source="fitted by benches/model.py")
@@ -213,8 +225,9 @@ def model_curves(gain_png, agreement_png):
     figure, (gain_axes, error_axes) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True,
                                                    gridspec_kw={"height_ratios": [2, 1]})
     for corner in CORNERS:
-        temp = read_fit(corner)["TEMP_FIT_C"]
-        points = sorted((point for point in read_points(corner) if point["temp_c"] == temp),
+        every = read_points(corner)
+        temp = corner_temperature(corner, every)
+        points = sorted((point for point in every if point["temp_c"] == temp),
                         key=lambda point: point["code"])
         if [point["code"] for point in points] != list(range(32)):
             raise RecordError(f"the model bench at {corner} did not give all 32 codes at {temp:g} C")

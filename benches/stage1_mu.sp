@@ -10,7 +10,7 @@ iref iref 0 50u
 rref_source iref 0 1meg
 vcode code_source 0 {vdd*b}
 rcode code_source code 1k
-xdac iref code code code code code bias1 bias2 vdd vss bias_dac
+xdac iref code code code code code bias1 bias2 bias3 vdd vss bias_dac
 
 vport1 s1_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 s1_out 0 dc 0 ac 0 portnum 2 z0 50

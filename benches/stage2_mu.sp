@@ -11,7 +11,7 @@ iref iref 0 50u
 rref_source iref 0 1meg
 vcode code_source 0 {vdd*b}
 rcode code_source code 1k
-xdac iref code code code code code bias1 bias2 vdd vss bias_dac
+xdac iref code code code code code bias1 bias2 bias3 vdd vss bias_dac
 
 * stage 1 loads its own dac output as in the chain
 rterm1 s1_in 0 50

@@ -29,24 +29,31 @@ rcode0 code0 0 1k
 * operating point with every source settled, then 1 us after the ramp from zero
 .control
 set num_threads=1
-save v(vdd) v(xchip.xrf.xstage1.feed) v(xchip.xrf.xstage2.feed)
+save v(vdd) v(xchip.xrf.xstage1.feed) v(xchip.xrf.xstage2.feed) v(xchip.xrf.xstage3.feed)
 op
 let drop1_op = v(vdd) - v(xchip.xrf.xstage1.feed)
 let drop2_op = v(vdd) - v(xchip.xrf.xstage2.feed)
+let drop3_op = v(vdd) - v(xchip.xrf.xstage3.feed)
 set drop1_op_value = $&drop1_op
 set drop2_op_value = $&drop2_op
+set drop3_op_value = $&drop3_op
 alterparam settled=0
 reset
 tran 0.2n 1u
 let drop1 = v(vdd) - v(xchip.xrf.xstage1.feed)
 let drop2 = v(vdd) - v(xchip.xrf.xstage2.feed)
+let drop3 = v(vdd) - v(xchip.xrf.xstage3.feed)
 meas tran drop1_end find drop1 at=1u
 meas tran drop2_end find drop2 at=1u
+meas tran drop3_end find drop3 at=1u
 let error1 = 100 * abs(drop1_end / $drop1_op_value - 1)
 let error2 = 100 * abs(drop2_end / $drop2_op_value - 1)
+let error3 = 100 * abs(drop3_end / $drop3_op_value - 1)
 let worst = (error1 + error2 + abs(error1 - error2)) / 2
+let worst = (worst + error3 + abs(worst - error3)) / 2
 echo "stage1_error_pct = $&error1"
 echo "stage2_error_pct = $&error2"
+echo "stage3_error_pct = $&error3"
 echo "bias_error_pct = $&worst"
 .endc
 .end

@@ -20,6 +20,41 @@ Stages far below their cores' Gmax
    was -3 dB at the fast corners. The stages were redesigned with smaller devices at a higher
    impedance level (second cut).
 
+Base feed opened too far for fast devices when cold
+   With stage 1's ``xrb`` raised from 301 ohm to 1.04 kohm (``xrl`` shortened to keep the DC
+   drop), S21 of stage 1 alone rose by 1.00 dB at code 0 and 0.61 dB at code 31 (tt), but at
+   ff with bcs passives and -20 C its least mu at code 0 fell to 0.995 at 65 GHz, because the
+   shunt that had been removed was damping the base in band. ``xrb`` is now about 500 ohm,
+   where mu stays at 1.016 there with the least at 1 GHz. In stage 2 a 1 kohm ``xrb``, with
+   ``xrm`` lengthened to hold the old current at code 16, left the law 5 % high at code 0 and
+   2 % low at code 31, because the RF current grows faster with the code than the mirror's
+   and only one code can be cancelled. Stage 2 takes about 530 ohm, which keeps the law
+   within 2 %.
+
+Base damping that followed the cap corner
+   With the extracted cores and their emitter returns, ff devices with wcs resistors and
+   capacitors at 1.32 V and -20 C gave stage 1 a least mu of 0.941 (code 0, 60 GHz) and
+   stage 2 one of 0.848 (code 0, 44 GHz), against 1.02 to 1.06 at every other point. Each
+   stage's in-band damping was the residue of ``xrbs`` bypassed by ``xcbs``, far above the
+   pair's corner, where the series loss goes as 1/(R C^2). The wcs corners (rppd and
+   cap_cmim both +10 %) cut it by about a quarter, and a 10 % larger ``xcbs`` alone moved mu
+   as far as the whole cap corner did.
+
+   Stage 1 now has an in-band pair (``xrbi``, ``xcbi``, 20 ohm with its corner near 85 GHz)
+   ahead of a below-band pair, so its in-band loss barely follows the passive corners.
+   Stage 2 keeps its pair with a larger ``xcbs`` and takes the rest of its damping from an
+   rppd behind a 700 pH inductor from the base to ground, whose conductance falls with
+   frequency and follows no cap corner. The in-band spread of mu between bcs and wcs
+   passives (ff, -20 C) fell from 0.15 to 0.09 in stage 1 and from 0.33 to 0.14 in stage 2.
+   The least mu over the operating range is 1.016 (stage 1, 1 GHz, bcs passives, as
+   before), and at the failing point it is now 1.021 and 1.035 (stages bench, extracted).
+
+   At 60 GHz and 85 C with ss devices, stage 1 lost 0.08 and 0.15 dB of S21 (codes 0 and
+   31) with bcs passives and 0.51 and 0.57 dB with wcs passives, and stage 2 gained 0.03 to
+   0.37 dB because the shunt inductor also improves its input match. Stage 2 keeps mu above
+   1.01 at that point only down to about 600 uA of bias, and on the schematic cores the same
+   point still gives 0.950 and 0.936.
+
 Bias DAC
 --------
 
@@ -49,6 +84,83 @@ Transient too slow with one device per unit
    whose width is the sum of its units (the kit's mismatch model scales with the device
    area, so matching is kept), and the switch drivers are two inverters a bit. The DAC has
    61 devices and the step cost fell to 5.3 ms.
+
+Cascode diode at the wrong density
+   In the first three-output DAC the diode that sets the cascode line was drawn at a quarter
+   of the cascode density instead of four times it. Every source then had no drain voltage
+   left, the reference stack could not carry 50 uA, and the ``iref`` pin fell to -2 V with the
+   copies fully on. Each cascode line diode is now ten times denser than the cascodes it
+   biases, which leaves about n vt ln 10 across every source.
+
+Cascode line that could not start
+   With the reference copy cascoded from the cascode line, the line's sink current came
+   through the line itself, and the operating point kept every cascode off. The cascode lines
+   are now diodes on rppd resistors to ``vss``, so they need nothing from the lines they bias.
+
+Bit line locked low by its own pull-up
+   The bit line's reference stack had its cascode on the steering line, whose pull-up shares
+   the bit line's gate. A low bit line opened the pull-up, which raised the steering line and
+   shut the stack further, so the DAC drew 3.8 mA with every bit off. The bits now sit on the
+   fixed line itself and have no line or pull-up of their own.
+
+Cascode line kicked by the gates that close
+   Switching each bit at its cascode gate moved the gate charge of the cascodes that turned on
+   into the line that held their on level. On a 50 uA diode the line rose 45 mV on the code
+   step 16 to 8 and took over 30 ns to return, because a diode cannot sink. A separate
+   steering line with a PMOS follower still rose about 250 mV on the step 0 to 31, and the
+   outputs were 40 % off 3 ns after it. No gate line switches now. Each bit is a cascoded
+   source whose drain current a PMOS pair steers to ``out1`` or to a dump diode, and the
+   pair's drivers pull down hard and up weakly, so each pair makes before it breaks.
+
+Bit drains that kick their cascode line
+   Steered at the drain, each bit's drain still moves with ``out1`` and by the gap between
+   ``out1`` and the dump, about 45 mV on the step 0 to 31. Through the cascodes'
+   gate-to-drain capacitance this lifted a 10 uA cascode line of the bits by 14 mV with a 6 ns
+   tail, and ``out1`` was 0.8 % low 3 ns after the step (tt). The bits' sources passed the kick
+   on to the fixed line, so ``out2`` and ``out3`` moved 0.4 %. ``out1``'s sources now have a
+   cascode line of their own at 120 uA, with 0.3 um cascodes, which leaves ``out1`` within
+   0.3 % at 3 ns and the other outputs within 0.15 % at every corner.
+
+Dump kick through the bleed source
+   The always-on source that keeps the dump diode conducting had its cascode on the quiet
+   line. The fast edge that closes a dump switch kicked the dump node, and through the bleed
+   cascode the quiet line, so ``out2`` moved 0.22 % for 50 ps on the step 31 to 0 (ff, 85 C).
+   The bleed cascode is now on ``out1``'s line.
+
+Headroom of the three-output DAC
+   The first three-output DAC lost 2.7 % at 0.85 V, 5 % at 0.95 V and 7.5 to 9.5 % at 0.98 V
+   against 0.6 V (ss, -20 C, 1.08 V), where the mirrors' inputs reached 0.96 V (stage 1,
+   400 uA) and 0.98 V (stage 2, 1475 uA). No cascoded size scanned (up to 39 um2 of gate a uA)
+   kept the loss at 0.97 V under 2 %, and a single uncascoded source of 2.5 to 3.3 um2 of gate
+   a uA lost about 15 % at 0.1 V. With the present currents the mirrors' inputs are at most
+   0.87 V (stage 1, code 31) and 0.91 V (stage 2) there. The sources and cascodes are now
+   drawn at 0.1 uA a square, with the cascode lines ten times denser, and the loss against
+   0.5 V is 0.7 to 0.9 % on ``out1``, 1.0 % on ``out2`` and 0.7 % on ``out3``. The loss
+   reaches 0.7 to 1.2 % at 0.18 V of headroom and 1.6 to 2.8 % at 0.13 V.
+
+LSB that followed the corner
+   In the first three-output DAC the bits' reference stack sat on the quiet line while the
+   bits took their on level from the steering line, so the LSB followed the offset between the
+   two. Output 2's LSB was 28.0 uA at tt, 16.3 uA at ss and -20 C and 31.2 uA at ff and 85 C
+   against 25.4 uA drawn. The bits are now copies of the reference at its own density and
+   cascode, so the LSB follows the fixed line. Into 0.5 V it is 2.90 uA at tt, 2.89 uA at
+   ss, -20 C and 1.08 V and 2.91 uA at ff, 85 C and 1.32 V, against 2.9 uA drawn.
+
+DAC that dominated the closed-loop run time
+   The closed-loop trim transient at tt took 158 s of CPU time, against 69 s with the DAC
+   replaced by ideal current sources, and CI runs it 27 times. The extra time was device
+   evaluation. Each PSP instance costs about 4 us and each npn13G2 about 2 us a Newton
+   iteration whatever its size or finger count, and the DAC had 80 MOS devices and 37 HBTs.
+   Turning self-heating off changed nothing. Every output's sources now share one cascode,
+   the off switch of each bit takes its gate from the code pin and the on switch from one
+   NMOS with an rhigh pull-up, the dump bleed is an rppd from ``vdd``, and the PTAT cell has
+   four diode and four Widlar HBTs instead of twelve each, with ``xrptat`` lengthened by
+   0.6 % to keep the line, which raises the PTAT line's spread over ten mismatch samples
+   from 1.4 % to 2.2 %. The DAC has 48 MOS devices and 21 HBTs. Run on the same machine
+   at one time, the trim took 148 s with the old DAC, 64 s with ideal sources and 114 s with
+   the new DAC, so the DAC's share fell from 85 s to 50 s. A single cascode line for all
+   outputs was tried as well. It saves two devices, but ``out2`` and ``out3`` then moved
+   0.62 % and 0.93 % on the step 31 to 0 (tt), so the two lines stay.
 
 Detectors and comparator
 ------------------------
@@ -564,6 +676,19 @@ Bias DAC layout (bias_dac)
    first step at fast_hot reached 0.4995 dB (sweep bench), so bit 0 is now drawn 4 % short
    instead of 2 %, which gives 0.494 dB.
 
+Emitter return through long straps (stage1_core, stage2_core)
+   Stage 1's emitters reached ``vss`` through a 31 um Metal2 strap and 16 um of 1 um Metal1
+   to the substrate-tie row, and stage 2's through a 42 um Metal3 and Metal4 strap with the
+   pin at one end. ``tools/emitter_return.py`` gives 11.6 pH and 2.8 ohm for the first and
+   2.4 pH and 1.1 ohm for the second, which a capacitance extraction left out of every bench.
+   Each emitter now drops through via2 into Metal3 and Metal4 ribs that run 2 um to a rail
+   under the array's base side, with the ``vss`` pin on the rail (``layout/emitter_mesh.py``),
+   and the benches carry the return in ``top/emitter_return.sp``. The base buses moved down
+   to Metal1 under the ribs.
+
+   The first drawing of the new stage 1 had M2.d, M3.d and M4.d errors at the 2 x 1 via stack
+   that drops the feedback capacitor onto the base bus (0.14 um2 pads). It is a 2 x 2 stack.
+
 Model, logic and flow
 ---------------------
 
@@ -586,6 +711,22 @@ Band shape of the model
    chain over 57 to 64 GHz at the fit points (model bench, ``band_error_db`` 0.309 / 0.341 /
    0.311 dB), because code 0 rises about 0.43 dB over the band while code 31 bends down.
    Only 60 GHz is judged, where the model is within 0.09 dB. Not mended.
+
+Gain law of two coded stages on the three-stage chain
+   The law top + 40 log10(i/(i + knee)), with i = zero + code and each parameter linear in
+   temperature between the corner's temperature and the far end of the range, was written for
+   two stages on the code. With stage 1 alone on the code and stages 2 and 3 on fixed
+   currents, the model bench gave ``s21_error_db`` 5.1 dB at tt, and 2.1 dB with 20 log10.
+   Part of stage 1's current follows a line that rises about fivefold from -20 to 85 C, so
+   the law's parameters are far from linear in temperature.
+
+   The law is now top + slope log10((zero + code)/(zero + 31)), so top is the gain at code 31.
+   Top, zero and slope are each quadratic in temperature about 27 C, through fits at -20, 27
+   and 85 C at every corner. Each temperature's fit searches zero on a log grid with top and
+   slope solved linearly, then refines zero by golden section, and fails when the best zero is
+   at an end of the grid. The points that the fit leaves out are within 0.072, 0.082 and
+   0.156 dB at tt, slow_cold and fast_hot (the worst at code 7 and 3.5 C, fast_hot), and the
+   band error is 0.31, 0.34 and 0.25 dB.
 
 Unknown outputs in Icarus
    In Icarus 13, ``$isunknown({code, zero, done})`` returned 1 with every bit known, so every

@@ -16,16 +16,25 @@ tempfile.tempdir = str(PRIVATE_TEMP)
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
+from emitter_mesh import STAGE1 as MESH, via_grid  # noqa: E402
+
 LAYERS = {
     "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
     "TopMetal1": 126, "TopMetal2": 134,
+    "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125,
 }
 
-PITCH = 7.2
-RF_ROW = 0.0
+PITCH = MESH.pitch
+RF_ROW = MESH.row_y
 MIRROR_ROW = 12.0
 CAP_SIDE = 73.0
 CAP_GAP = 46.6
+
+BASE_BUS = (-1.5, -1.02)
+BASE_DROP = -1.26
+BASE_STUB = -6.1
+BALLAST_LENGTH = 2.62
+LEAD_LENGTH = 7.33
 
 
 class Drawing:
@@ -67,14 +76,12 @@ def draw_stage1_core(layout):
     draw = Drawing(layout, top)
 
     # rf row, with the mirror row above sharing its centroid
-    rf = [PITCH * (index - 1.5) for index in range(4)]
+    rf = MESH.device_x()
     mirror = [PITCH * (index - 1) for index in range(3)]
     for x in rf:
         draw.place("npn13G2", {"Nx": 1}, x, RF_ROW)
         draw.rect("Metal1", x - 0.925, 1.01, x + 0.925, 2.9)
         draw.stack("Metal1", "Metal3", x, 2.5, 3, 2)
-        draw.rect("Metal1", x - 0.5, -2.85, x + 0.5, -1.02)
-        draw.stack("Metal1", "Metal3", x, -2.5, 2, 2)
     for x in mirror:
         draw.place("npn13G2", {"Nx": 1}, x, MIRROR_ROW)
         draw.rect("Metal1", x - 0.925, MIRROR_ROW + 1.01, x + 0.925, MIRROR_ROW + 3.7)
@@ -82,37 +89,38 @@ def draw_stage1_core(layout):
         draw.rect("Metal1", x - 0.975, MIRROR_ROW - 3.35, x + 0.975, MIRROR_ROW - 1.02)
         draw.stack("Metal1", "Metal2", x, MIRROR_ROW - 3.0, 3, 1)
 
-    # collector and base buses, fed from the centre
+    # collector bus on metal3 above the row, base bus on metal1 along the base contacts
     edge = rf[-1] + 0.975
     draw.rect("Metal3", -edge, 1.5, edge, 3.5)
-    draw.rect("Metal3", -edge, -2.9, edge, -2.1)
+    draw.rect("Metal1", -edge, BASE_BUS[0], edge, BASE_BUS[1])
     draw.rect("Metal3", -1.0, 3.5, 1.0, 6.0)
-    draw.rect("Metal3", -0.5, -6.8, 0.5, -2.9)
+    draw.rect("Metal1", -0.35, BASE_STUB, 0.35, BASE_BUS[1])
     draw.port("c", "Metal3", 0.0, 5.5)
-    draw.port("b", "Metal3", 0.0, -5.5)
+    draw.port("b", "Metal1", 0.0, -5.5)
 
-    # vss shield between the buses, on the emitters
-    draw.rect("Metal3", -edge, -0.6, edge, 0.6)
-    for x in rf:
-        draw.stack("Metal2", "Metal3", x, 0.0, 3, 2)
-
-    # feedback capacitor between the buses
+    # feedback capacitor between the buses, its bottom plate dropped onto the base bus
     draw.place("cmim", {"w": "1.15u", "l": "1.15u"}, -0.575, -0.575)
-    draw.rect("Metal5", -0.5, -2.5, 0.5, -0.5)
-    draw.stack("Metal3", "Metal5", 0.0, -2.5)
+    draw.stack("Metal1", "Metal5", 0.0, BASE_DROP, 2, 2)
+    draw.rect("Metal5", -0.5, BASE_DROP - 0.35, 0.5, -0.5)
     draw.rect("TopMetal1", -0.82, -0.82, 0.82, 3.32)
     draw.stack("Metal3", "TopMetal1", 0.0, 2.5)
 
-    # rf emitters to vss at both ends
-    draw.rect("Metal2", -15.5, -0.785, 15.5, 0.77)
+    # emitters straight into the ground mesh, its rail tied to the substrate rows at both ends
+    for layer, box in MESH.shapes():
+        draw.rect(layer, *box)
+    rail = MESH.rail()
     for x in (-15.0, 15.0):
-        draw.stack("Metal1", "Metal2", x, 0.0, 3, 3)
+        draw.rect("Metal2", x - 0.5, rail[1], x + 0.5, rail[3])
+        for via in ("Via1", "Via2"):
+            for cut in via_grid(x - 0.5, rail[1], x + 0.5, rail[3], via):
+                draw.rect(via, *cut)
         draw.rect("Metal1", x - 0.5, -16.0, x + 0.5, 19.0)
 
     # substrate ties below the rf row and above the mirror row
     draw.place("ptap1", {"w": "31u", "l": "1u"}, -15.5, -16.5)
     draw.place("ptap1", {"w": "72u", "l": "1u"}, -36.0, 18.0)
-    draw.port("vss", "Metal1", 0.0, -16.0)
+    draw.port("vss", "Metal3", 0.0, (rail[1] + rail[3]) / 2)
+    draw.top.shapes(draw.layer("Metal3", 2)).insert(db.DBox(*rail))
 
     # mirror bars: bias on the collectors, mirror on the bases, tail on the emitters
     y = MIRROR_ROW
@@ -159,18 +167,17 @@ def draw_stage1_core(layout):
     draw.stack("Metal1", "TopMetal1", x, 39.5)
 
     # base ballast below the base stub, bottom plates reached through metal5
-    pins = draw.place("rppd", {"w": "1.5u", "l": "1.48u"}, -0.75, -9.3)
+    pins = draw.place("rppd", {"w": "1.5u", "l": f"{BALLAST_LENGTH}u"}, -0.75, BASE_STUB - 0.6 - BALLAST_LENGTH)
     feed_end, base_end = sorted(pins, key=lambda box: box.center().y)
     x, y = centre(base_end)
-    draw.rect("Metal1", x - 0.35, y - 0.15, x + 0.35, -6.1)
-    draw.stack("Metal1", "Metal3", x, -6.4)
+    draw.rect("Metal1", x - 0.35, y - 0.15, x + 0.35, BASE_STUB + 0.1)
     x, y = centre(feed_end)
     draw.rect("Metal1", x - 0.35, y - 0.46, x + 0.35, y + 0.15)
     draw.stack("Metal1", "Metal5", x, y - 0.15)
     draw.rect("Metal5", x - 0.5, -37.5, x + 0.5, y - 0.15)
 
     # thermal-lead ballast beside the left capacitor
-    pins = draw.place("rppd", {"w": "1u", "l": "8.1u"}, -42.0, 20.0)
+    pins = draw.place("rppd", {"w": "1u", "l": f"{LEAD_LENGTH}u"}, -42.0, 20.0)
     feed_end, bias_end = sorted(pins, key=lambda box: box.center().y)
     x, y = centre(bias_end)
     draw.rect("Metal1", x - 0.35, y - 0.15, x + 0.35, 39.8)

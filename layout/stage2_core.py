@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -10,6 +9,8 @@ sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "
 
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
+from emitter_mesh import STAGE2 as MESH, via_grid  # noqa: E402
+
 LIBRARY = "SG13_dev"
 
 LAYERS = {
@@ -20,26 +21,16 @@ LAYERS = {
 LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "TopMetal1": (126, 25)}
 PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "TopMetal1": (126, 2)}
 
-# vias at 0.29 um spacing, which holds in arrays of any size (V1.b1, Vn.b1)
-VIA = {"Via1": (0.19, 0.29), "Via2": (0.19, 0.29), "Via3": (0.19, 0.29),
-       "Via4": (0.19, 0.29), "TopVia1": (0.42, 0.42)}
-VIA_MARGIN = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.1}
-
 # rf array, devices abutted on their substrate rings
-RF_PITCH = 6.7
-RF_X = [RF_PITCH * (k - 2.5) for k in range(6)]
+RF_X = MESH.device_x()
 
-# the base bus is metal3 just under the base contacts and clear of the emitter pads,
-# because every femtofarad on b costs about 0.06 dB of S21 at 60 GHz. The collector bus
-# is topmetal1 above the devices, thick enough for the 18 mA of the stage, and its
-# stubs load only c, which costs a sixth as much. The ground strap reaches further
-# towards the collector than towards the base for the same reason.
+# the base bus is metal1 along the base contacts, under the ground mesh's ribs, because
+# every femtofarad on b costs about 0.06 dB of S21 at 60 GHz. The collector bus is
+# topmetal1 above the devices, thick enough for the 18 mA of the stage, and its stubs
+# load only c, which costs a sixth as much.
 COLLECTOR_BUS = (3.9, 5.6)
 COLLECTOR_PAD = (4.15, 5.35)
-BASE_BUS = (-2.2, -1.95)
-BASE_VIA = (-2.25, -1.9)
-BASE_DROP = 0.2
-EMITTER_STRAP = (-0.3, 0.75)
+BASE_BUS = (-1.5, -1.02)
 BUS_HALF = RF_X[-1] + 1.0
 
 # ballast stub between the substrate rings of the middle devices
@@ -55,7 +46,7 @@ MIRROR_X = (-5.5, 5.5)
 
 # substrate ties
 TIE_TOP = 6.0
-TIE_BOTTOM = MIRROR_Y - 14.4
+TIE_BOTTOM = MIRROR_Y - 24.0
 TIE_SIDE = 21.2
 
 
@@ -64,18 +55,8 @@ def box(cell, layer, x1, y1, x2, y2):
 
 
 def vias(cell, layer, x1, y1, x2, y2, via="Via1"):
-    size, space = VIA[via]
-    margin = VIA_MARGIN[via]
-    pitch = size + space
-    columns = max(1, int(math.floor((x2 - x1 - 2 * margin + space) / pitch + 1e-6)))
-    rows = max(1, int(math.floor((y2 - y1 - 2 * margin + space) / pitch + 1e-6)))
-    x0 = (x1 + x2) / 2 - (columns * pitch - space) / 2
-    y0 = (y1 + y2) / 2 - (rows * pitch - space) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x = round((x0 + i * pitch) * 200) / 200
-            y = round((y0 + j * pitch) * 200) / 200
-            box(cell, layer, x, y, x + size, y + size)
+    for cut in via_grid(x1, y1, x2, y2, via):
+        box(cell, layer, *cut)
 
 
 def place(layout, top, name, params, x, y, rotation=0):
@@ -110,30 +91,18 @@ def draw_stage2_core(layout):
         box(top, m["Metal5"], x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1])
         vias(top, m["TopVia1"], x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1], "TopVia1")
 
-        # base down to its bus
-        box(top, m["Metal1"], x - BASE_DROP, BASE_BUS[0], x + BASE_DROP, -1.02)
-        box(top, m["Metal2"], x - BASE_DROP - 0.1, BASE_BUS[0], x + BASE_DROP + 0.1, BASE_BUS[1])
-        for via in ("Via1", "Via2"):
-            vias(top, m[via], x - BASE_DROP, BASE_VIA[0], x + BASE_DROP, BASE_VIA[1], via)
-
-        # emitter up to the ground strap
-        vias(top, m["Via2"], x - 0.925, EMITTER_STRAP[0], x + 0.925, EMITTER_STRAP[1], "Via2")
-
     box(top, m["TopMetal1"], -BUS_HALF - 0.1, COLLECTOR_BUS[0], BUS_HALF + 0.1, COLLECTOR_BUS[1])
-    box(top, m["Metal3"], -BUS_HALF, BASE_BUS[0], BUS_HALF, BASE_BUS[1])
+    box(top, m["Metal1"], -BUS_HALF, BASE_BUS[0], BUS_HALF, BASE_BUS[1])
 
-    # ground strap on metal3 and metal4, fed from both sides. Metal4 stops short of the
-    # capacitor's bottom plate, which would otherwise load b.
-    box(top, m["Metal3"], -TIE_SIDE - 0.5, EMITTER_STRAP[0], TIE_SIDE + 0.5, EMITTER_STRAP[1])
+    # emitters straight into the ground mesh, its rail tied to the side ties
+    for layer, shape in MESH.shapes():
+        box(top, m[layer], *shape)
+    rail = MESH.rail()
     for side in (-1, 1):
-        box(top, m["Metal4"], side * 1.6, EMITTER_STRAP[0], side * (TIE_SIDE + 0.5), EMITTER_STRAP[1])
-        for x in RF_X:
-            if x * side > 0:
-                vias(top, m["Via3"], x - 0.925, EMITTER_STRAP[0], x + 0.925, EMITTER_STRAP[1], "Via3")
         x1, x2 = side * (TIE_SIDE - 0.5), side * (TIE_SIDE + 0.5)
-        box(top, m["Metal2"], x1, EMITTER_STRAP[0], x2, EMITTER_STRAP[1])
-        for via in ("Via1", "Via2", "Via3"):
-            vias(top, m[via], x1, EMITTER_STRAP[0], x2, EMITTER_STRAP[1], via)
+        box(top, m["Metal2"], x1, rail[1], x2, rail[3])
+        for via in ("Via1", "Via2"):
+            vias(top, m[via], x1, rail[1], x2, rail[3], via)
 
     # feedback capacitor
     mim = 1.15
@@ -143,10 +112,11 @@ def draw_stage2_core(layout):
     box(top, m["TopMetal1"], -0.82, CAP_Y - 0.63, 0.82, COLLECTOR_BUS[0])
 
     # bottom plate down to the base bus
-    box(top, m["Metal5"], -0.3, BASE_BUS[0], 0.3, CAP_Y)
-    box(top, m["Metal4"], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
-    for via in ("Via3", "Via4"):
-        vias(top, m[via], -0.3, BASE_VIA[0], 0.3, BASE_VIA[1], via)
+    box(top, m["Metal5"], -0.4, BASE_BUS[0], 0.4, CAP_Y)
+    for level in range(1, 5):
+        if level > 1:
+            box(top, m[f"Metal{level}"], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
+        vias(top, m[f"Via{level}"], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1], f"Via{level}")
 
     # mirror pair, same orientation as the array and on its centre line
     for x in MIRROR_X:
@@ -168,14 +138,11 @@ def draw_stage2_core(layout):
     mirror = (MIRROR_Y - 4.4, MIRROR_Y - 3.6)
     box(top, m["Metal2"], -11.5, mirror[0], MIRROR_X[1] + 0.975, mirror[1])
 
-    # base ballast from the base bus to the bias bar
-    rb_w, rb_l = 2.0, 1.28
+    # base ballast from the base bus to the bias bar, under the mesh's rail
+    rb_w, rb_l = 1.0, 1.8
     rb_y = bias_bar[1] + 0.55
     place(layout, top, "rppd", {"w": f"{rb_w}u", "l": f"{rb_l}u"}, -rb_w / 2, rb_y)
-    box(top, m["Metal1"], -STUB, rb_y + rb_l + 0.13, STUB, BASE_VIA[1])
-    box(top, m["Metal2"], -0.4, BASE_BUS[0], 0.4, BASE_BUS[1])
-    for via in ("Via1", "Via2"):
-        vias(top, m[via], -STUB, BASE_VIA[0], STUB, BASE_VIA[1], via)
+    box(top, m["Metal1"], -STUB, rb_y + rb_l + 0.13, STUB, BASE_BUS[1])
     box(top, m["Metal1"], -0.98, bias_bar[0], 0.98, rb_y - 0.13)
 
     # emitter resistor from the tail to the bottom ties
@@ -186,7 +153,7 @@ def draw_stage2_core(layout):
     box(top, m["Metal1"], -0.98, TIE_BOTTOM, 0.98, re_y - 0.07)
 
     # mirror resistor beside the pair, from the bias bar down to the mirror line
-    rm_w, rm_l = 1.0, 8.14
+    rm_w, rm_l = 1.0, 22.0
     rm_x = -11.5
     rm_y = bias_bar[1] - 0.43 - rm_l
     place(layout, top, "rppd", {"w": f"{rm_w}u", "l": f"{rm_l}u"}, rm_x, rm_y)
@@ -208,9 +175,10 @@ def draw_stage2_core(layout):
 
     # ports
     label(layout, top, "TopMetal1", "c", 0.0, sum(COLLECTOR_BUS) / 2)
-    label(layout, top, "Metal3", "b", RF_X[0], sum(BASE_BUS) / 2)
+    label(layout, top, "Metal1", "b", RF_X[0], sum(BASE_BUS) / 2)
     label(layout, top, "Metal1", "bias", -11.0, sum(bias_bar) / 2)
-    label(layout, top, "Metal3", "vss", -TIE_SIDE, 0.0)
+    label(layout, top, "Metal3", "vss", 0.0, (rail[1] + rail[3]) / 2)
+    box(top, layout.layer(*PINS["Metal3"]), *rail)
     return top
 
 

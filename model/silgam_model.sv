@@ -3,23 +3,24 @@
 // real-number model of silgam: gain law against code, temperature and frequency,
 // and the detector pair with the comparator as one decision on the tone ratio
 module silgam_model #(
-    // gain law at 60 GHz, fitted at TEMP_FIT_C
+    // gain law at 60 GHz and code 31, each term quadratic in temperature about TEMP_FIT_C
     parameter real TEMP_FIT_C = 27.0,
-    parameter real GAIN_TOP_DB = 19.77,
-    parameter real CODE_ZERO = 13.56,
-    parameter real CODE_KNEE = 10.98,
-
-    // linear drift of each law parameter with temperature
-    parameter real TOP_DB_PER_K = -0.0228,
-    parameter real ZERO_PER_K = 0.0079,
-    parameter real KNEE_PER_K = -0.0104,
+    parameter real GAIN_TOP_DB = 17.832,
+    parameter real TOP_DB_PER_K = -0.0089896,
+    parameter real TOP_DB_PER_K2 = -6.1546e-05,
+    parameter real CODE_ZERO = 41.407,
+    parameter real ZERO_PER_K = -0.15776,
+    parameter real ZERO_PER_K2 = 0.0012445,
+    parameter real LAW_DB_PER_DECADE = 33.216,
+    parameter real LAW_PER_K = -0.19741,
+    parameter real LAW_PER_K2 = 0.0012221,
 
     // band shape about 60 GHz
-    parameter real SLOPE_DB_PER_GHZ = 0.021,
-    parameter real CURVE_DB_PER_GHZ2 = -0.0085,
+    parameter real SLOPE_DB_PER_GHZ = 0.074182,
+    parameter real CURVE_DB_PER_GHZ2 = -0.018647,
 
     // detectors and comparator
-    parameter real TARGET_DB = 14.0,
+    parameter real TARGET_DB = 14.03,
     parameter real OFFSET_DB = 0.0
 ) (
     input  logic       clk,
@@ -33,17 +34,19 @@ module silgam_model #(
     output logic       high
 );
 
-    // bias current in DAC steps, i = zero + code; each stage's voltage gain goes as
-    // i / (i + knee), so the two stages together give 40 log10 of it
+    localparam real FULL_CODE = 31.0;
+
+    // stage 1 alone is on the code, with a current of zero + code DAC steps, zero being its fixed
+    // and temperature-tracking share; stages 2 and 3 run on fixed currents, so they are part of
+    // top, the gain at code 31
     function automatic real gain_db(input int level, input real temp, input real freq);
-        real delta_t, top, zero_steps, knee, current, offset_ghz;
+        real delta_t, top, zero, slope, offset_ghz;
         delta_t    = temp - TEMP_FIT_C;
-        top        = GAIN_TOP_DB + TOP_DB_PER_K * delta_t;
-        zero_steps = CODE_ZERO + ZERO_PER_K * delta_t;
-        knee       = CODE_KNEE + KNEE_PER_K * delta_t;
-        current    = zero_steps + level;
+        top        = GAIN_TOP_DB + TOP_DB_PER_K * delta_t + TOP_DB_PER_K2 * delta_t * delta_t;
+        zero       = CODE_ZERO + ZERO_PER_K * delta_t + ZERO_PER_K2 * delta_t * delta_t;
+        slope      = LAW_DB_PER_DECADE + LAW_PER_K * delta_t + LAW_PER_K2 * delta_t * delta_t;
         offset_ghz = freq - 60.0;
-        return top + 40.0 * $log10(current / (current + knee))
+        return top + slope * $log10((zero + level) / (zero + FULL_CODE))
                + SLOPE_DB_PER_GHZ * offset_ghz + CURVE_DB_PER_GHZ2 * offset_ghz * offset_ghz;
     endfunction
 

@@ -17,33 +17,41 @@ module silgam_trim_tb_models #(
     output real        probe_balance_db
 );
 
-    // gain law fitted to the extracted chain's sweep bench at 60 GHz (tt, slow_cold, fast_hot);
-    // slow_cold's drift is the one fitted between fast_hot's two temperatures
-    localparam real TEMP_FIT_C   = CORNER == 0 ? 27.0    : CORNER == 1 ? -20.0   : 85.0;
-    localparam real GAIN_TOP_DB  = CORNER == 0 ? 19.77   : CORNER == 1 ? 18.05   : 21.32;
-    localparam real CODE_ZERO    = CORNER == 0 ? 13.56   : CORNER == 1 ? 13.13   : 13.99;
-    localparam real CODE_KNEE    = CORNER == 0 ? 10.98   : CORNER == 1 ? 10.07   : 12.61;
-    localparam real TOP_DB_PER_K = CORNER == 0 ? -0.0228 : CORNER == 1 ? -0.0218 : -0.0218;
-    localparam real ZERO_PER_K   = CORNER == 0 ? 0.0079  : CORNER == 1 ? 0.0084  : 0.0084;
-    localparam real KNEE_PER_K   = CORNER == 0 ? -0.0104 : CORNER == 1 ? -0.0060 : -0.0060;
-    localparam real TARGET_DB    = CORNER == 0 ? 14.02   : CORNER == 1 ? 14.30   : 13.71;
+    // gain law as the model bench fitted it at tt, slow_cold and fast_hot (signoff sim of the model
+    // bench at the three corners, stages 1 and 2 extracted), each term quadratic about 27 C
+    localparam real GAIN_TOP_DB       = CORNER == 0 ? 17.832      : CORNER == 1 ? 16.277      : 18.497;
+    localparam real TOP_DB_PER_K      = CORNER == 0 ? -0.0089896  : CORNER == 1 ? -0.015325   : -0.007256;
+    localparam real TOP_DB_PER_K2     = CORNER == 0 ? -6.1546e-05 : CORNER == 1 ? -6.6002e-05 : 1.4093e-05;
+    localparam real CODE_ZERO         = CORNER == 0 ? 41.407      : CORNER == 1 ? 27.329      : 63.569;
+    localparam real ZERO_PER_K        = CORNER == 0 ? -0.15776    : CORNER == 1 ? -0.086555   : -0.20974;
+    localparam real ZERO_PER_K2       = CORNER == 0 ? 0.0012445   : CORNER == 1 ? 0.00064651  : 0.0009787;
+    localparam real LAW_DB_PER_DECADE = CORNER == 0 ? 33.216      : CORNER == 1 ? 21.658      : 50.156;
+    localparam real LAW_PER_K         = CORNER == 0 ? -0.19741    : CORNER == 1 ? -0.12469    : -0.26111;
+    localparam real LAW_PER_K2        = CORNER == 0 ? 0.0012221   : CORNER == 1 ? 0.00066031  : 0.0010968;
+    localparam real SLOPE_DB_PER_GHZ  = CORNER == 0 ? 0.074182    : CORNER == 1 ? -0.026977   : 0.14008;
+    localparam real CURVE_DB_PER_GHZ2 = CORNER == 0 ? -0.018647   : CORNER == 1 ? -0.019526   : -0.012935;
+    localparam real TARGET_DB         = CORNER == 0 ? 14.03       : CORNER == 1 ? 14.301      : 13.72;
 
     real loop_s21_db, loop_balance_db;
     logic probe_high;
 
     silgam_model #(
-        .TEMP_FIT_C(TEMP_FIT_C), .GAIN_TOP_DB(GAIN_TOP_DB), .CODE_ZERO(CODE_ZERO),
-        .CODE_KNEE(CODE_KNEE), .TOP_DB_PER_K(TOP_DB_PER_K), .ZERO_PER_K(ZERO_PER_K),
-        .KNEE_PER_K(KNEE_PER_K), .TARGET_DB(TARGET_DB), .OFFSET_DB(OFFSET_DB)
+        .GAIN_TOP_DB(GAIN_TOP_DB), .TOP_DB_PER_K(TOP_DB_PER_K), .TOP_DB_PER_K2(TOP_DB_PER_K2),
+        .CODE_ZERO(CODE_ZERO), .ZERO_PER_K(ZERO_PER_K), .ZERO_PER_K2(ZERO_PER_K2),
+        .LAW_DB_PER_DECADE(LAW_DB_PER_DECADE), .LAW_PER_K(LAW_PER_K), .LAW_PER_K2(LAW_PER_K2),
+        .SLOPE_DB_PER_GHZ(SLOPE_DB_PER_GHZ), .CURVE_DB_PER_GHZ2(CURVE_DB_PER_GHZ2),
+        .TARGET_DB(TARGET_DB), .OFFSET_DB(OFFSET_DB)
     ) loop_model (
         .clk, .code, .temp_c, .freq_ghz, .rf_in_dbm, .ref_in_dbm,
         .s21_db(loop_s21_db), .balance_db(loop_balance_db), .high
     );
 
     silgam_model #(
-        .TEMP_FIT_C(TEMP_FIT_C), .GAIN_TOP_DB(GAIN_TOP_DB), .CODE_ZERO(CODE_ZERO),
-        .CODE_KNEE(CODE_KNEE), .TOP_DB_PER_K(TOP_DB_PER_K), .ZERO_PER_K(ZERO_PER_K),
-        .KNEE_PER_K(KNEE_PER_K), .TARGET_DB(TARGET_DB), .OFFSET_DB(OFFSET_DB)
+        .GAIN_TOP_DB(GAIN_TOP_DB), .TOP_DB_PER_K(TOP_DB_PER_K), .TOP_DB_PER_K2(TOP_DB_PER_K2),
+        .CODE_ZERO(CODE_ZERO), .ZERO_PER_K(ZERO_PER_K), .ZERO_PER_K2(ZERO_PER_K2),
+        .LAW_DB_PER_DECADE(LAW_DB_PER_DECADE), .LAW_PER_K(LAW_PER_K), .LAW_PER_K2(LAW_PER_K2),
+        .SLOPE_DB_PER_GHZ(SLOPE_DB_PER_GHZ), .CURVE_DB_PER_GHZ2(CURVE_DB_PER_GHZ2),
+        .TARGET_DB(TARGET_DB), .OFFSET_DB(OFFSET_DB)
     ) probe_model (
         .clk, .code(probe_code), .temp_c, .freq_ghz, .rf_in_dbm, .ref_in_dbm,
         .s21_db(probe_s21_db), .balance_db(probe_balance_db), .high(probe_high)

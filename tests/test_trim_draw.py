@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
 
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-LEAVES = ["stage1_core", "stage2_core", "ind_q12", "bias_dac", "detector_pair", "comparator"]
+LEAVES = ["stage1_core", "stage2_core", "stage3_core", "ind_q12", "bias_dac", "detector_pair", "comparator"]
 OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
 
 

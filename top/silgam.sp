@@ -2,8 +2,8 @@
 
 .subckt silgam rf_in rf_out ref_in iref clk code4 code3 code2 code1 code0 zero high vdd vss
 
-xrf rf_in rf_out bias1 bias2 vdd vss rf_chain
-xdac iref code4 code3 code2 code1 code0 bias1 bias2 vdd vss bias_dac
+xrf rf_in rf_out bias1 bias2 bias3 vdd vss rf_chain
+xdac iref code4 code3 code2 code1 code0 bias1 bias2 bias3 vdd vss bias_dac
 
 xsense rf_out ref_in tap ref_tap vss sense_taps
 
@@ -13,6 +13,7 @@ xcmp b_out a_out clk high vdd vss comparator
 * estimated wire loads
 cw_bias1 bias1 vss 15f
 cw_bias2 bias2 vss 15f
+cw_bias3 bias3 vss 15f
 cw_a a_out vss 5f
 cw_b b_out vss 5f
 
