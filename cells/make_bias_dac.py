@@ -7,9 +7,9 @@ from pathlib import Path
 # shares of each output current in ua at tt and 27 c, from the fixed, ptat and tracking lines;
 # lsb is the current a code on out1, the only coded output
 SHARES_UA = {
-    "out1": {"fixed": 15.7, "ptat": 22.6, "tracking": 23.8, "lsb": 2.41},
-    "out2": {"fixed": 860.0, "ptat": 16.2, "tracking": 131.1},
-    "out3": {"fixed": 272.5, "ptat": 144.7},
+    "out1": {"fixed": 17.7, "ptat": 24.0, "tracking": 21.7, "lsb": 2.50},
+    "out2": {"fixed": 955.0, "ptat": 13.1, "tracking": 128.9},
+    "out3": {"fixed": 307.0, "ptat": 162.9},
 }
 
 REFERENCE_UA = 50.0

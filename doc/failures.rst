@@ -55,6 +55,50 @@ Base damping that followed the cap corner
    1.01 at that point only down to about 600 uA of bias, and on the schematic cores the same
    point still gives 0.950 and 0.936.
 
+Thermal lead undone by the base network's charge
+   With ``xrb`` at about 500 ohm, ``xrl`` at 7.33 um and the new DAC, the settle decks
+   left 0.151 dB at tt and 0.208 dB at fast and -20 C. Read every nanosecond, the gain
+   fell to 0.15 dB within 6 ns and then took over 30 ns for the rest. A code step moves
+   the base by about 11 mV, and the charge of the input match's DC block and the devices'
+   base capacitance (about 1.5 pF) is drawn through ``xrb`` out of ``xcl1`` and ``xcl2``.
+   That left the two 8 pF MIMs about 0.7 mV short of their held drop, which was itself
+   only about 0.3 mV at a base current under 1 uA, and they recharge through ``xrl`` over
+   about 30 ns. At fast and -20 C, where beta is highest, the feed sat above the bias pin
+   after the step. Two more 73 um MIMs cut tt to 0.096 dB, a 15 um ``xrl`` left 0.202 dB at
+   fast and -20 C, and eight MIMs with it still 0.094 dB.
+
+   The lead is now the mirror's own base line. ``xrm`` (rppd, 1 by 200 um) lags the mirror
+   bases through its spread capacitance to the substrate and its wiring, so the bias pin
+   dips for a few nanoseconds after a step down, by an amount that does not follow beta.
+   ``xrl`` is 1 um, and ``xcl1`` and ``xcl2`` are 12 um, which keeps the feed at the bias
+   pin at 60 GHz with a time constant of about 0.15 ns. ``xrm`` now over-cancels the base
+   drops, so ``xre`` is 60 um instead of 70 um. At a fixed bias-pin current the stage
+   current moved by -0.1, +0.3 and +1.4 % at codes 0, 16 and 31 (tt). The over-cancelled
+   beta term moves it by +2.9, +5.3 and +7.8 % at slow_cold, by -2.4, -3.6 and -4.2 % at
+   fast_hot and by -3.9, -6.0 and -7.4 % at fast and -20 C, which the DAC's tracking share
+   must take into account. The cell fell from 20,602 to 12,352 um2.
+
+Lumped capacitor on the mirror bases
+   A MIM from the mirror bases to ``vss`` makes a stronger lead with the 112.4 um ``xrm``,
+   but the bias pin, which looks inductive behind the mirror, then rings with its own
+   capacitance. 54 fF gave -0.054 dB at tt and +0.003 dB at fast and -20 C, and 150 fF
+   gave -0.90 and -0.64 dB. The spread line of ``xrm`` damps the pin instead.
+
+Wide mirror resistor without its lead
+   A 3 by 250 um ``xrm``, which cancels the base drops with the 70 um ``xre`` and keeps
+   the law within 1.2 % at every corner, left 0.073 dB at tt and 0.077 dB at fast and
+   -20 C, because the lag is set by ``xrm`` with its own and the mirror devices'
+   capacitance, and the latter's share falls with the resistance. A 1.5 by 300 um ``xrm``
+   with a 60 um ``xre`` gave -0.024 and -0.004 dB and moved the corner law by three
+   quarters as much as a 1 by 250 um one, on a wider cell.
+
+Mirror lead set on the schematic only
+   The first drawing had a 1 by 250 um ``xrm`` with a 55 um ``xre``, which gave 0.009 dB at
+   tt on the schematic and -0.140 dB (trim bench) on the extraction. The 114 um Metal4 run
+   to its mirror end put about 11 fF more on the mirror bases, and the lead follows that
+   capacitance closely. ``xrm`` was shortened to 200 um with the wiring in place and the
+   law taken back with ``xre``.
+
 Bias DAC
 --------
 
@@ -506,8 +550,28 @@ Gain still moving at the decision
    it, and a 3.35 kohm ballast with the two-device mirror met the row but flattened the law
    to a 5.57 dB range. The bend that the ballast puts into stage 1's law took the largest
    step to 0.501 dB at slow_cold, and bit 0 of the DAC is now drawn 2 % short to bring the
-   steps to at most 0.492 dB. The lead is set at the sign-off corners: at fast and -20 C the trim
-   bench gives 0.265 dB, now the own row settle_cold_fast, which is missed.
+   steps to at most 0.492 dB. The lead was set at the sign-off corners, and at fast and -20 C the
+   trim bench gave 0.265 dB (the own row settle_cold_fast).
+
+   With the three-stage chain, the 500 ohm ``xrb`` and the slimmed DAC, that lead left
+   0.146 dB at tt and 0.186 dB at tt and -20 C (trim bench). The lead is now ``xrm`` (see
+   Thermal lead undone by the base network's charge), and the trim bench gives
+   0.009 dB at tt, 0.002 dB at 1.32 V and 0.019 dB at -20 C. Decks built by the bench's
+   ``settle_deck`` from the same extracted cores give the following.
+
+   ==================  ===========================  ==============
+   Corner              Condition                    settle (dB)
+   ==================  ===========================  ==============
+   tt                  1.2 V, 27 C                  -0.009
+   tt                  1.2 V, -20 C                 -0.019
+   slow_cold           1.08 V, -20 C                -0.014
+   fast_hot            1.32 V, 85 C                 +0.005
+   fast_hot            1.32 V, -20 C                +0.001
+   ss, wcs passives    1.08 V, 85 C                 +0.016
+   ff, bcs passives    1.08 V, -20 C                -0.013
+   ==================  ===========================  ==============
+
+   A positive figure is gain still above the settled gain at code 8.
 
 Closed-loop trim run over its time budget
    One closed-loop trim run (the search, the two settling decks and the S-parameters)

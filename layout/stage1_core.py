@@ -27,14 +27,18 @@ LAYERS = {
 PITCH = MESH.pitch
 RF_ROW = MESH.row_y
 MIRROR_ROW = 12.0
-CAP_SIDE = 73.0
+CAP_SIDE = 12.0
 CAP_GAP = 46.6
+CAP_BOTTOM = -13.0
+FEED_BAR = (-14.0, -11.0)
 
 BASE_BUS = (-1.5, -1.02)
 BASE_DROP = -1.26
 BASE_STUB = -6.1
 BALLAST_LENGTH = 2.62
-LEAD_LENGTH = 7.33
+FEED_LENGTH = 1.0
+MIRROR_RESISTOR = (1.0, 200.0)
+EMITTER_LENGTH = 60.0
 
 
 class Drawing:
@@ -130,21 +134,20 @@ def draw_stage1_core(layout):
     draw.stack("Metal2", "Metal4", -12.0, y + 3.35)
     draw.stack("Metal2", "Metal4", 12.0, y - 3.0)
 
-    # thermal-lead capacitors on either side, bias on top plates, feed on bottom plates
+    # feed bypass capacitors on either side, bias on top plates, feed on bottom plates
+    plate_top = CAP_BOTTOM + CAP_SIDE
     for x in (-CAP_GAP - CAP_SIDE, CAP_GAP):
-        draw.place("cmim", {"w": "73u", "l": "73u"}, x, -CAP_SIDE / 2)
-        draw.rect("TopMetal1", x - 0.04, CAP_SIDE / 2 - 1.0, x + CAP_SIDE + 0.04, 38.5)
+        draw.place("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"}, x, CAP_BOTTOM)
+        draw.rect("TopMetal1", x - 0.04, plate_top - 1.0, x + CAP_SIDE + 0.04, 38.5)
     right = CAP_GAP + CAP_SIDE + 0.6
-    draw.rect("TopMetal1", -right, 38.0, right, 41.0)
-    draw.rect("Metal5", -right, -41.0, right, -37.0)
-    draw.port("bias", "TopMetal1", 0.0, 39.5)
+    draw.rect("Metal5", -right, FEED_BAR[0], right, FEED_BAR[1])
 
     # bias line from the mirror to the top plates
     draw.rect("Metal4", -12.5, y + 3.35, -11.5, 39.5)
     draw.stack("Metal4", "TopMetal1", -12.0, 39.5)
 
-    # emitter resistor above the mirror
-    pins = draw.place("rsil", {"w": "2u", "l": "70u"}, 35.0, 29.0, 1)
+    # emitter resistor above the mirror, its tail end kept at the end of the tail bar
+    pins = draw.place("rsil", {"w": "2u", "l": f"{EMITTER_LENGTH:g}u"}, EMITTER_LENGTH - 35.0, 29.0, 1)
     vss_end, tail_end = sorted(pins, key=lambda box: -box.center().x)
     x, y = centre(tail_end)
     draw.rect("Metal1", x - 0.35, y - 0.98, x + 0.35, y + 0.98)
@@ -154,9 +157,13 @@ def draw_stage1_core(layout):
     draw.rect("Metal1", x - 0.1, y - 0.98, 36.0, y + 0.98)
     draw.rect("Metal1", 35.0, 18.0, 36.0, y)
 
-    # mirror resistor along the top edge
-    pins = draw.place("rppd", {"w": "1u", "l": "112.4u"}, 12.2, 43.5, 1)
+    # mirror resistor along the top edge, the bias bar run out to its far end
+    width, length = MIRROR_RESISTOR
+    pins = draw.place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"}, length / 2 + 1.0, 43.5, 1)
     mirror_end, bias_end = sorted(pins, key=lambda box: -box.center().x)
+    far = min(-right, bias_end.left - 0.6)
+    draw.rect("TopMetal1", far, 38.0, right, 41.0)
+    draw.port("bias", "TopMetal1", 0.0, 39.5)
     x, y = centre(mirror_end)
     draw.rect("Metal1", x - 0.35, y - 0.48, x + 0.35, y + 0.48)
     draw.stack("Metal1", "Metal4", x, y)
@@ -166,7 +173,7 @@ def draw_stage1_core(layout):
     draw.rect("Metal1", x - 0.35, 39.0, x + 0.35, y + 0.48)
     draw.stack("Metal1", "TopMetal1", x, 39.5)
 
-    # base ballast below the base stub, bottom plates reached through metal5
+    # base ballast below the base stub, its feed end dropped onto the feed bar
     pins = draw.place("rppd", {"w": "1.5u", "l": f"{BALLAST_LENGTH}u"}, -0.75, BASE_STUB - 0.6 - BALLAST_LENGTH)
     feed_end, base_end = sorted(pins, key=lambda box: box.center().y)
     x, y = centre(base_end)
@@ -174,10 +181,10 @@ def draw_stage1_core(layout):
     x, y = centre(feed_end)
     draw.rect("Metal1", x - 0.35, y - 0.46, x + 0.35, y + 0.15)
     draw.stack("Metal1", "Metal5", x, y - 0.15)
-    draw.rect("Metal5", x - 0.5, -37.5, x + 0.5, y - 0.15)
+    draw.rect("Metal5", x - 0.5, FEED_BAR[0] + 0.5, x + 0.5, y - 0.15)
 
-    # thermal-lead ballast beside the left capacitor
-    pins = draw.place("rppd", {"w": "1u", "l": f"{LEAD_LENGTH}u"}, -42.0, 20.0)
+    # feed resistor beside the mirror, its feed end dropped onto the feed bar
+    pins = draw.place("rppd", {"w": "1u", "l": f"{FEED_LENGTH}u"}, -42.0, 20.0)
     feed_end, bias_end = sorted(pins, key=lambda box: box.center().y)
     x, y = centre(bias_end)
     draw.rect("Metal1", x - 0.35, y - 0.15, x + 0.35, 39.8)
@@ -185,7 +192,7 @@ def draw_stage1_core(layout):
     x, y = centre(feed_end)
     draw.rect("Metal1", x - 0.35, y - 0.46, x + 0.35, y + 0.15)
     draw.stack("Metal1", "Metal5", x, y - 0.15)
-    draw.rect("Metal5", -CAP_GAP - 0.1, y - 0.7, x + 0.35, y + 0.4)
+    draw.rect("Metal5", x - 0.5, FEED_BAR[0] + 0.5, x + 0.5, y + 0.4)
 
     return top
 

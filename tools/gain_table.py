@@ -50,8 +50,10 @@ LINES = ("fixed", "ptat", "tracking")
 LINE_UA = 100.0
 LINE_LOAD_V = 0.9
 
-# limits of the search over the grid, with margins for mismatch and the chip's own losses
-LIMITS = {"code0_max_db": 12.7, "code31_min_db": 15.3, "step_max_db": 0.47, "step_min_db": 0.02,
+# limits of the search over the grid; the ends keep about a dB from the rows' 13 and 15 dB,
+# because the chip's pads, tap and output tuning read about 0.6 dB under the cascade at code 31
+# and the end-code rows take 3 sigma of mismatch
+LIMITS = {"code0_max_db": 12.0, "code31_min_db": 16.3, "step_max_db": 0.47, "step_min_db": 0.02,
           "drift_max_db": 0.95, "stage_current_max_ma": 24.0, "out2_min_ua": 650.0}
 
 # stage 2 alone keeps mu above 1 at fast devices with wcs passives and -20 C only from about

@@ -1,29 +1,30 @@
 # Silgam
 
 Silgam is a trimmed 60 GHz gain block for the receive and transmit chain of a 57 to 64 GHz
-radio, on IHP SG13G2 npn13G2 HBTs. Two common-emitter Gmax cores amplify the signal. A
+radio, on IHP SG13G2 npn13G2 HBTs. Three common-emitter Gmax cores amplify the signal. A
 capacitive tap at the output and a matched pair of detectors compare the output with a
 reference port, and a StrongARM comparator and a successive-approximation search in
-SystemVerilog set the bias code of both stages until the gain is 14 dB. The code then stays
-on pins.
+SystemVerilog set stage 1's bias code until the gain is 14 dB. Stages 2 and 3 run on fixed
+currents whose shares track temperature and the resistor corner. The code then stays on pins.
 
-Everything here is transistor level and signed off by simulation in ngspice. The core (both
-gain stages and the bias DAC) is drawn from the kit's PCells, passes DRC and LVS, and every
-bench simulates its capacitance extraction. The inductors, the detector pair, the comparator
-and the chip's passives are not drawn, and are simulated from their schematics.
+Everything here is transistor level and signed off by simulation in ngspice. Stages 1 and 2
+are drawn from the kit's PCells on ground meshes, pass DRC and LVS, and every bench simulates
+their capacitance extraction with each core's emitter return (inductance and resistance
+computed from the drawn mesh) beside it. Stage 3 and the bias DAC are simulated from their
+schematics until they are drawn, stage 3 with the emitter return of its planned mesh. The
+inductors, the detector pair, the comparator and the chip's passives are not drawn.
 
 ## Block diagram
 
 ```
-rf_in --[match]--[stage1_core]--[interstage]--[stage2_core]--[match]--+---------------- rf_out
-                      |                            |                  |
-                    bias1                        bias2           tap (two cmim)
-                      |                            |                  |
-     iref ----[bias_dac: out1, out2] <-- code[4:0]               detector A --+
-                                            ^                                 +--[comparator]--> high
-ref_in --[50 ohm rppd, pad tuned]-----------|------------------> detector B --+       ^ clk
-                                            |                                        |
-                                            |       zero -> detector_pair            |
+rf_in --[match]--[stage1_core]--[match]--[stage2_core]--[match]--[stage3_core]--[match]--+--- rf_out
+                      |                       |                       |                  |
+                    bias1                   bias2                   bias3         tap (two cmim)
+                      |                       |                       |                  |
+     iref ------------[bias_dac: out1 coded, out2 and out3 fixed] <-- code[4:0]   detector A --+
+                                                 ^                                             +--[comparator]--> high
+ref_in --[50 ohm rppd, pad tuned]----------------|--------------------------->    detector B --+       ^ clk
+                                                 |        zero -> detector_pair                        |
                                    [silgam_trim: clk rst_n start high -> code[4:0] zero done]
 ```
 
@@ -31,16 +32,19 @@ ref_in --[50 ohm rppd, pad tuned]-----------|------------------> detector B --+ 
 |---|---|---|
 | Stage 1 Gmax core, drawn by `layout/stage1_core.py` | `cells/stage1_core.sp` | `b c bias vss` |
 | Stage 2 Gmax core, drawn by `layout/stage2_core.py` | `cells/stage2_core.sp` | `b c bias vss` |
+| Stage 3 Gmax core (output stage), not drawn yet | `cells/stage3_core.sp` | `b c bias vss` |
+| Emitter return of each core, written by `tools/emitter_return.py` from `layout/emitter_mesh.py` | `top/emitter_return.sp` | `e vss` |
 | Lumped inductor, Q = 12 at 60 GHz | `cells/ind_q12.sp` | `a b` |
-| Bias current DAC, drawn by `layout/bias_dac.py` | `cells/bias_dac.sp`, written by `cells/make_bias_dac.py` | `iref code4 code3 code2 code1 code0 out1 out2 vdd vss` |
+| Bias current DAC, not drawn yet | `cells/bias_dac.sp`, written by `cells/make_bias_dac.py` | `iref code4 code3 code2 code1 code0 out1 out2 out3 vdd vss` |
 | Detector pair with auto-zero | `cells/detector_pair.sp` | `a_in b_in a_out b_out zero vdd vss` |
 | StrongARM comparator | `cells/comparator.sp` | `inp inn clk high vdd vss` |
-| Gain chain with matching | `top/rf_chain.sp` | `rf_in rf_out bias1 bias2 vdd vss` |
+| Gain chain with matching | `top/rf_chain.sp` | `rf_in rf_out bias1 bias2 bias3 vdd vss` |
 | Chip | `top/silgam.sp` | `rf_in rf_out ref_in iref clk code4 code3 code2 code1 code0 zero high vdd vss` |
 | Trim search | `rtl/silgam_trim.sv` | `clk rst_n start high code[4:0] zero done` |
 | Real-number model of the chip | `model/silgam_model.sv` | `clk code[4:0] temp_c freq_ghz rf_in_dbm ref_in_dbm s21_db balance_db high` |
 | Self-checking testbench and reset test of the logic | `tb/silgam_trim_tb.sv`, `tb/silgam_trim_reset_tb.sv` | |
 | Stock OpenROAD flow of the logic | `flow/run_flow.sh`, `flow/config.mk`, `flow/constraint.sdc` | |
+| Gain of each stage against its bias current over the operating range, and the law's figures | `tools/gain_table.py` | |
 
 ## Results
 
@@ -136,19 +140,19 @@ yet, are listed with their reasons in `signoff/pending`, which CI prints.
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages that the benches and tests import (numpy, scikit-rf, pytest, matplotlib, klayout) |
-| `make layout` | Draws the three core cells into `build/gds/CELL.gds`, each with its own KLayout script under `layout/` (run by `$PYTHON_EXE` where it is set) |
+| `make layout` | Draws stages 1 and 2 into `build/gds/CELL.gds`, each with its own KLayout script under `layout/` (run by `$PYTHON_EXE` where it is set) |
 | `make rules` | Prints the latch-up tie distance (LU.b) and the space beside wide metal lines measured on the drawn cells by `layout/measure_rules.py` |
-| `make pex` | Magic's extraction of the DAC with its MOS fingers joined again by `layout/merge_fingers.py`, which the chip's benches simulate |
 | `make trim` | The closed-loop trim at the typical corner, printing the chosen code, the gain and the power |
-| `make test` | The set-up, the unit tests, the layout, the rule measurements and the DAC's extraction, then the whole sign-off run on each configuration in `signoff/` |
-| `make plots` | Remakes the datasheet's curves from the sweep, noise and noise curve benches (through `doc/curves.toml`) and the PNG pictures of the three drawn cells |
+| `make test` | The set-up, the unit tests, the layout and the rule measurements, then the whole sign-off run on each configuration in `signoff/` |
+| `make plots` | Remakes the datasheet's curves from the sweep, noise and noise curve benches (through `doc/curves.toml`) and the PNG pictures of the two drawn cells |
+| `make gain-table` | Each stage alone against its bias current and the DAC's lines at every point of the operating range, and the chain's figures for the DAC's law, written to `doc/gain_table.md` (outside CI) |
+| `make crossings` | The stage, sweep, end-code, drift and trim benches at every point of the operating range, from `crossings/silgam_crossings.toml`, which `crossings/make_crossings.py` writes (outside CI) |
 | `make model-yield` | 1000 model-level trims at each corner with seeded offset, tap and mirror draws, written to `doc/model_yield.txt` (outside CI) |
 | `make model-curves` | The model's gain against frequency and temperature, and the model against the transistors, as `doc/model_gain.png` and `doc/model_agreement.png` (outside CI) |
-| `make crossings` | The block benches once at each crossing of process, supply, temperature and passives that the locked corners miss, from `crossings/silgam_crossings.toml` (outside CI) |
 
 `make test` and `make trim` build what they need (the Icarus image of the trim logic under
-`build/rtl`), and `make test` runs `make setup` first, so on a new machine these two commands
-do the whole set-up. The tools used are ngspice 45 with its Icarus co-simulation library,
+`build/rtl` and the drawn cells under `build/gds`), and both run `make setup` first, so on a
+new machine either command does the whole set-up. The tools used are ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Verilator 5, Yosys with its built-in slang front end, OpenROAD with the
 OpenROAD flow scripts (`$FLOW_HOME`, which `.ci/run` sets to `/opt/orfs/flow` where it is
 unset), KLayout, Magic,
