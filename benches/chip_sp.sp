@@ -13,6 +13,10 @@ vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 rs_ref ref_in 0 50
 
+* a 1 tohm shunt on every node gives the held auto-zero nodes and the dac's diode nodes a dc path,
+* because the operating point otherwise starts from a singular matrix at slow devices and 85 c
+.options rshunt=1e12
+
 * probe pads
 cpad_in rf_in 0 20f
 cpad_out rf_out 0 20f

@@ -26,15 +26,15 @@ TRIM_LOGIC = ROOT / "rtl" / "silgam_trim.sv"
 SEEDS = {"tt": 60_027, "slow_cold": 60_020, "fast_hot": 60_085}
 
 # detector and comparator offset: a third of the offset bench's 3 sigma at each corner
-OFFSET_SIGMA_DB = {"tt": 0.087, "slow_cold": 0.083, "fast_hot": 0.093}
+OFFSET_SIGMA_DB = {"tt": 0.085, "slow_cold": 0.082, "fast_hot": 0.094}
 
 # tap and reference port ratio, from the balance_spread bench
-TAP_SIGMA_DB = 0.054
+TAP_SIGMA_DB = 0.042
 
 # mirror mismatch as a shift of the whole law: code 0's spread, the larger of the two ends, from
-# the drawn core's code0_gain (mean plus 3 sigma of 10 samples, ends bench) of 10.19 / 8.84 /
-# 10.99 dB less the nominal code 0 gain of each corner's model run
-CODE0_MEAN_PLUS_3SIGMA_DB = {"tt": 10.19, "slow_cold": 8.84, "fast_hot": 10.99}
+# the three-stage chain's code0_gain (mean plus 3 sigma of 10 samples, ends bench, stages 1 and
+# 2 extracted) of 11.77 / 10.52 / 12.47 dB less the nominal code 0 gain of each corner's model run
+CODE0_MEAN_PLUS_3SIGMA_DB = {"tt": 11.77, "slow_cold": 10.52, "fast_hot": 12.47}
 
 
 class RecordError(RuntimeError):
@@ -179,10 +179,12 @@ def model_yield(output):
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
     lines += [""] + textwrap.wrap(
         "Sigmas, targets and gains are in dB. The mirror sigma is the spread of code 0, the larger of "
-        "the two ends, taken from the drawn core's code0_gain row (ends bench, mean plus 3 sigma of 10 "
-        "samples, 10.19 / 8.84 / 10.99 dB) less the nominal code 0 gain of the same model bench run. "
-        "The model has no compression term, while the closed-loop trim bench balances the tone gain, "
-        "which is 0.13 to 0.18 dB under S21, so that bench can end one code higher.", 95)
+        "the two ends, taken from the code0_gain row (ends bench, mean plus 3 sigma of 10 samples, "
+        + " / ".join(f"{CODE0_MEAN_PLUS_3SIGMA_DB[corner]:.2f}" for corner in SEEDS)
+        + " dB) less the nominal code 0 gain of the same model bench run. The model has no "
+        "large-signal term, while the closed-loop trim bench balances the tone gain, which is 0.24 "
+        "to 0.62 dB above S21 at the chosen code (trim bench at tt, slow_cold and fast_hot), so that "
+        "bench ends one code lower.", 95)
     Path(output).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

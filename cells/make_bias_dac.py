@@ -110,10 +110,10 @@ def ptat_cell():
     lines = [*stack("feed", "widlar", "iref", PTAT_UA * FEED_RATIO,
                     note=f"{FEED_RATIO} times the line, a density ratio of "
                          f"{FEED_RATIO * WIDLAR_NX} with nx={WIDLAR_NX}")]
-    lines += [f"xdiode{n} widlar widlar vss vss npn13G2 Nx=1 selft=0" +
+    lines += [f"xdiode{n} widlar widlar vss vss npn13G2 Nx=1" +
               (" ; separate devices average the area draws" if n == 0 else "")
               for n in range(DIODE_DEVICES)]
-    lines += [f"xwidlar{n} ptat widlar emitter vss npn13G2 Nx={WIDLAR_NX} selft=0"
+    lines += [f"xwidlar{n} ptat widlar emitter vss npn13G2 Nx={WIDLAR_NX}"
               for n in range(WIDLAR_DEVICES)]
     lines.append(f"xrptat emitter vss vss rppd w={WIDLAR_R_W:g}u l={WIDLAR_R_L:g}u"
                  " ; low tc, so the line follows vt")
@@ -126,12 +126,10 @@ def tracking_cell():
     lines = [*stack("trackfeed", "track", "iref", feed_ua)]
     lines.append(f"xrtrack track vss vss rsil w={TRACK_R_W:g}u l={TRACK_R_L:g}u"
                  " ; takes less of the feed when hot and at wcs resistors, so the line rises there")
-    # the line nearly stops at fast devices and -20 c, where the kit's self-heating network lost
-    # the operating point; at these currents a device heats by well under 0.1 k, so it is left out
-    lines += [f"xtrack{n} track track vss vss npn13G2 Nx=1 selft=0" +
+    lines += [f"xtrack{n} track track vss vss npn13G2 Nx=1" +
               (" ; separate devices average the area draws" if n == 0 else "")
               for n in range(TRACK_DEVICES)]
-    lines += [f"xcopy{n} tracking track vss vss npn13G2 Nx=1 selft=0" for n in range(TRACK_DEVICES)]
+    lines += [f"xcopy{n} tracking track vss vss npn13G2 Nx=1" for n in range(TRACK_DEVICES)]
     lines += stack("tracking", "tracking", "tracking", TRACK_UA)
     return lines
 

@@ -1,20 +1,23 @@
 Silgam datasheet
 ================
 
-Silgam is a two-stage 60 GHz amplifier on IHP SG13G2 whose gain is trimmed on chip to
-14 dB. Both stages are common-emitter npn13G2 cores, each wrapped in a feedback capacitor and
+Silgam is a three-stage 60 GHz amplifier on IHP SG13G2 whose gain is trimmed on chip to
+14 dB. Each stage is a common-emitter npn13G2 core, wrapped in a feedback capacitor and
 lumped base and collector inductors that bring it close to its maximum achievable gain,
-Gmax. A 5-bit current DAC sets the bias of both stages. A capacitive tap at the output and a
-reference port terminated in 50 ohm feed a matched pair of HBT detectors, and a StrongARM
-comparator tells the successive-approximation logic whether the output is above the
-reference. After the search the code stays on its pins.
+Gmax. A 5-bit current DAC sets the bias of stage 1 from the trim code and gives stages 2 and
+3 fixed currents whose shares rise with temperature and with the resistor corner, so that
+the gain at a fixed code moves little over the operating range. A capacitive tap at the
+output and a reference port terminated in 50 ohm feed a matched pair of HBT detectors, and
+a StrongARM comparator tells the successive-approximation logic whether the output is above
+the reference. After the search the code stays on its pins.
 
 Every figure in this datasheet comes from simulation, and each names the bench or target
-that made it and its view. *Extracted* means that both gain stages and the bias DAC are
-simulated from the capacitance extraction of their drawn layout, with every other block
-(inductors, detector pair, comparator, tap, reference port) from its schematic. *Schematic*
-means the schematic with estimated wire loads, and *model* means the real-number model of
-``model/silgam_model.sv``.
+that made it and its view. *Extracted* means that stages 1 and 2 are simulated from the
+capacitance extraction of their drawn layout, each with its emitter return computed from the
+drawn ground mesh beside it, while stage 3 (with the emitter return of its planned mesh),
+the bias DAC and every other block (inductors, detector pair, comparator, tap, reference
+port) come from their schematics. *Schematic* means the schematic with estimated wire loads,
+and *model* means the real-number model of ``model/silgam_model.sv``.
 
 Operating conditions
 --------------------
@@ -77,6 +80,140 @@ Pins
    * - ``done``
      - out
      - search finished
+
+Gain stages and bias
+--------------------
+
+Each stage is an array of separate Nx=1 npn13G2 devices with its mirror, feedback capacitor
+and base feed in its core cell, embedded in ``top/rf_chain.sp`` with its base and collector
+inductors, matching, damping and DC blocks. Each core's RF emitters return to ground through
+the emitter return of its drawn (stages 1 and 2) or planned (stage 3) ground mesh, which
+``tools/emitter_return.py`` computes from ``layout/emitter_mesh.py`` with the partial
+self-inductance of a rectangular bar, L = (mu0 l / 2 pi) [ln(2 l / (w + t)) + 1/2 +
+0.2235 (w + t) / l], the mutual partial inductance of parallel bars (Grover, Inductance
+Calculations), the bars joined as a network, and the kit's sheet and via resistances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - RF devices
+     - Bias
+     - Current at tt, 27 C (mA)
+     - Emitter return
+   * - 1
+     - 4
+     - coded: out1 = I0 + code x 2.50 uA
+     - 0.16 at code 0, 0.38 at code 16, 0.70 at code 31
+     - 0.32 pH, 0.49 ohm (drawn)
+   * - 2
+     - 6
+     - fixed: out2
+     - 8.3
+     - 0.27 pH, 0.33 ohm (drawn)
+   * - 3
+     - 6
+     - fixed: out3
+     - 6.8
+     - 0.27 pH, 0.33 ohm (planned)
+
+The currents are from the gain table (``make gain-table``, each stage alone on the DAC's
+law, schematic). Stage 3 is the output stage. Its six devices and its 24 ohm rsil feed keep
+the collector near 1.15 V at 1.32 V. With 0 dBm out, peak V_CE at the device pins is
+1.48 V with 550 uA into its bias pin and 1.52 V with 300 uA (a 3 ns, 60 GHz transient of
+stage 3 alone at ff, -20 C, 1.32 V, schematic).
+
+The DAC (``cells/make_bias_dac.py``) builds every output from three quiet lines that never
+switch. The fixed line copies ``iref``. The PTAT line comes from a Widlar cell (four diode
+and four Nx=10 HBTs at a density ratio of 30 over an rppd). The tracking line is the current
+left in six diode HBTs beside an rsil resistor that takes three quarters of a 100 uA copy of
+``iref`` at tt and 27 C, so it rises as the HBTs' V_BE falls and the rsil rises when hot and
+at wcs resistors. Only ``out1`` carries bits. They are cascoded sources on the fixed line,
+steered by a PMOS pair between ``out1`` and a dump, with a make-before-break driver per bit.
+
+.. list-table:: Shares of each output at tt and 27 C (uA)
+   :header-rows: 1
+
+   * - Output
+     - Fixed
+     - PTAT
+     - Tracking
+     - LSB
+   * - out1 (stage 1)
+     - 17.7
+     - 24.0
+     - 21.7
+     - 2.50
+   * - out2 (stage 2)
+     - 955.0
+     - 13.1
+     - 128.9
+     -
+   * - out3 (stage 3)
+     - 307.0
+     - 162.9
+     -
+     -
+
+.. list-table:: Each line's output against its share at tt and 27 C (%), DAC alone into 0.5 V
+   :header-rows: 1
+
+   * - Point
+     - Fixed
+     - PTAT
+     - Tracking
+   * - tt, -20 C
+     - 100.2
+     - 87.7
+     - 32.6
+   * - tt, 85 C
+     - 100.2
+     - 114.6
+     - 168.3
+   * - ss, wcs passives, 27 C
+     - 100.2
+     - 93.1
+     - 131.2
+   * - ff, bcs passives, 27 C
+     - 100.2
+     - 108.3
+     - 61.4
+   * - ss, wcs passives, 85 C
+     - 100.1
+     - 106.5
+     - 192.0
+   * - ff, bcs passives, -20 C
+     - 100.3
+     - 94.9
+     - 3.8
+
+The line figures are from scratch decks of the DAC alone. The DAC's own current (all that
+does not reach an output) is 0.57 to 0.60 mA over the 32 codes at tt. ``out1`` settles
+within 0.31 % of its final value 3 ns after the code steps 16 to 8, 15 to 16, 0 to 31 and
+31 to 0 at tt, slow and fast (stage mirrors as loads), and ``out2`` and ``out3`` move by at
+most 0.12 %. The least step of ``out1`` is 2.37 uA at tt (dac bench, schematic).
+
+The shares come from a search over the gain table (``tools/gain_table.py``): each stage alone
+swept against the current into its bias pin at every process corner with its own passives,
+at -20, 27 and 85 C and at 1.08, 1.2 and 1.32 V, and at the passive crossings, with the DAC's
+lines measured at the same points, and the chain taken as the cascade of the three stages.
+The search asks for code 0 at most 12.0 dB and code 31 at least 16.3 dB (about a dB inside
+the end-code rows, for the tap, pads and mismatch that the cascade leaves out), steps of
+0.02 to 0.47 dB, at most 0.95 dB of drift at the code found at 27 C, stage 2 at least
+650 uA (its stability at fast devices with wcs passives and -20 C) and at most 24 mA in the
+stages at tt. Over the 27 points of the process corners with their own passives the cascade
+gives a code-0 spread of 1.63 dB, a slope ratio of 1.25, code 0 at most 11.31 dB, code 31 at
+least 16.98 dB, steps of 0.122 to 0.402 dB and 0.58 dB of drift. The whole table, with each
+stage's gain against its current, is ``doc/gain_table.md``.
+
+Stages 2 and 3 are kept off the code because a coded stage adds its own spread to the spread
+that the range must cover, and stage 1 at low current has the steepest gain against current
+(about 32 dB a decade of its current at tt, from the model's fit), so it alone gives the range with even
+steps. The tracking share holds the gain at a fixed code flat against temperature where a
+PTAT share alone could not (``doc/failures.rst``, Law of the two-stage DAC on three stages).
+It follows the resistor corner rather than the device corner, so the locked corners, where
+slow devices come with wcs resistors, are held, and the passive crossings that pair slow
+devices with bcs resistors or fast devices with wcs resistors are not (Operating range).
 
 Trim procedure
 --------------
@@ -606,27 +743,28 @@ PASS), and silgam ends SIGNOFF OPEN with every failure on the pending list.
 Real-number model
 -----------------
 
-The model gives S21 in dB against code, temperature and frequency. The bias current of
-both stages in DAC steps is ``i = CODE_ZERO + code``, and each stage's voltage gain goes as
-``i / (i + CODE_KNEE)``, so at 60 GHz and the fit temperature
+The model gives S21 in dB against code, temperature and frequency. Stage 1 alone is on the
+code, and its bias current in DAC steps is ``i = CODE_ZERO + code``. Stages 2 and 3, on fixed
+currents, are part of the gain at code 31, so at 60 GHz
 
-   S21 = GAIN_TOP_DB + 40 log10(i / (i + CODE_KNEE))
+   S21 = GAIN_TOP_DB + LAW_DB_PER_DECADE log10((CODE_ZERO + code) / (CODE_ZERO + 31))
 
-Each of the three parameters drifts linearly with temperature, and the band adds
-``SLOPE_DB_PER_GHZ (f - 60 GHz) + CURVE_DB_PER_GHZ2 (f - 60 GHz)^2``. The detector pair and
-the comparator are one decision on the tone ratio,
+Each of the three parameters is quadratic in temperature about ``TEMP_FIT_C`` (27 C), with
+the coefficients ``TOP_DB_PER_K`` and ``TOP_DB_PER_K2``, ``ZERO_PER_K`` and ``ZERO_PER_K2``,
+and ``LAW_PER_K`` and ``LAW_PER_K2``, because the DAC's tracking share makes the law bend
+with temperature. The band adds ``SLOPE_DB_PER_GHZ (f - 60 GHz) + CURVE_DB_PER_GHZ2
+(f - 60 GHz)^2``. The detector pair and the comparator are one decision on the tone ratio,
 
    balance = (rf_in + S21) - (ref_in + TARGET_DB) + OFFSET_DB
 
 in dB and dBm, latched into ``high`` on the falling edge of ``clk`` when it is above 0.
 
-The ``model`` bench fits the parameters at each corner from fresh runs of the extracted
-chain: ``.sp`` from 57 to 64 GHz at codes 0, 4, 10, 20 and 31 at the corner's temperature and
-at the far end of -20 to 85 C, and an ``.ac`` of the detector inputs at code 16 for
-``TARGET_DB``. It then runs the model in Icarus and the transistors again at codes and
-temperatures that the fit did not use (the other 27 codes at the corner's temperature, and
-codes 2, 7, 15 and 26 at the midpoint and at the other end of the range), and gives the
-largest difference at 60 GHz as ``s21_error_db``.
+The ``model`` bench fits the law at -20, 27 and 85 C at each corner from fresh ``.sp`` runs
+of the chain from 57 to 64 GHz at codes 0, 4, 10, 20 and 31, through which each parameter's
+quadratic passes exactly, and ``TARGET_DB`` from an ``.ac`` of the detector inputs at code
+16. It then runs the model in Icarus and the transistors again at points that the fit did
+not use (the other 27 codes at the corner's temperature, and codes 2, 7, 15 and 26 at -20,
+3.5, 27, 56 and 85 C), and gives the largest difference at 60 GHz as ``s21_error_db``.
 
 .. list-table::
    :header-rows: 1
@@ -636,52 +774,51 @@ largest difference at 60 GHz as ``s21_error_db``.
      - slow_cold
      - fast_hot
    * - ``s21_error_db``, at most 1 dB (model_agreement)
-     - 0.068
-     - 0.088
-     - 0.079
+     - 0.061
+     - 0.090
+     - 0.127
+   * - worst check point (code, temperature)
+     - 21, 27 C
+     - 21, -20 C
+     - 7, 3.5 C
    * - ``target_db``, 13.66 to 14.34 dB (balance_gain, own row)
-     - 14.02
+     - 14.03
      - 14.30
-     - 13.71
+     - 13.72
    * - fit error at the fit points, 60 GHz (dB)
-     - 0.060
-     - 0.058
-     - 0.078
-   * - ``GAIN_TOP_DB`` (dB)
-     - 19.77
-     - 18.06
-     - 21.32
-   * - ``CODE_ZERO``, ``CODE_KNEE`` (DAC steps)
-     - 13.56, 10.98
-     - 13.13, 10.07
-     - 13.99, 12.61
-   * - ``TOP_DB_PER_K`` (dB/K)
-     - -0.0245
-     - -0.0266
-     - -0.0217
-   * - ``ZERO_PER_K``, ``KNEE_PER_K`` (steps/K)
-     - 0.0056, -0.0139
-     - 0.0052, -0.0175
-     - 0.0084, -0.0060
+     - 0.073
+     - 0.087
+     - 0.063
+   * - ``GAIN_TOP_DB`` (dB), ``TOP_DB_PER_K``, ``TOP_DB_PER_K2``
+     - 18.54, -0.0081, -6.0e-5
+     - 17.35, -0.0126, -7.8e-5
+     - 18.97, -0.0081, 4.5e-6
+   * - ``CODE_ZERO`` (steps), ``ZERO_PER_K``, ``ZERO_PER_K2``
+     - 38.83, -0.118, 7.0e-4
+     - 23.04, -0.088, 5.1e-4
+     - 60.19, -0.099, 2.2e-4
+   * - ``LAW_DB_PER_DECADE``, ``LAW_PER_K``, ``LAW_PER_K2``
+     - 32.26, -0.155, 7.5e-4
+     - 20.15, -0.116, 5.1e-4
+     - 47.42, -0.167, 4.4e-4
    * - ``SLOPE_DB_PER_GHZ``, ``CURVE_DB_PER_GHZ2``
-     - 0.0265, -0.0071
-     - -0.0059, -0.0092
-     - 0.0602, -0.0047
-   * - checks at codes and temperatures outside the fit
-     - 39
-     - 35
-     - 35
+     - 0.063, -0.0180
+     - -0.044, -0.0188
+     - 0.131, -0.0124
+   * - checks at points outside the fit
+     - 43
+     - 43
+     - 43
 
-The figures are from the model bench in the clean-clone run at commit a84122e.
+The figures are from the model bench in COMMIT_RUN.
 
-One slope and curvature for every code leave about 0.3 dB between the model and the chain
-over the band (``band_error_db``), because code 0 rises about 0.4 dB from 57 to 64 GHz while
-code 31 bends down. Only 60 GHz is judged.
+One slope and curvature for every code leave 0.23 to 0.36 dB between the model and the chain
+over the band (``band_error_db``). Only 60 GHz is judged.
 
 .. figure:: model_agreement.png
 
    S21 at 60 GHz against code, model and transistors at the corner's temperature, from
-   ``make model-curves`` (model bench at each corner, extracted).
+   ``make model-curves`` (model bench at each corner, stages 1 and 2 extracted).
 
 Model-level trim yield
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -701,31 +838,32 @@ and the balance bench. The results are recorded in ``doc/model_yield.txt``.
      - Inside 12.5 to 15.5 dB
      - Lowest to highest (dB)
    * - tt
-     - 0.236 / 0.087 / 0.054
-     - 14
+     - 0.474 / 0.085 / 0.042
+     - 11
      - 100 %
-     - 13.52 to 14.30
+     - 13.55 to 14.26
    * - slow_cold
-     - 0.218 / 0.083 / 0.054
-     - 28
+     - 0.431 / 0.082 / 0.042
+     - 15
      - 100 %
-     - 13.75 to 14.61
+     - 13.77 to 14.51
    * - fast_hot
-     - 0.265 / 0.093 / 0.054
-     - 8
+     - 0.511 / 0.094 / 0.042
+     - 9
      - 100 %
-     - 13.08 to 14.00
+     - 13.24 to 14.02
 
-The model has no compression term, while the trim bench balances the tone gain, which is
-0.13 to 0.18 dB under S21, so the closed-loop search ends one code higher (15, 29 and 9).
-The offset sigma is taken from the offset row's 3 sigma, which misses its own 0.2 dB limit.
+The model has no large-signal term, while the trim bench balances the tone gain, which is
+0.24 to 0.62 dB above S21 at the chosen code, so the closed-loop search ends one code lower
+(10, 14 and 8). The offset sigma is taken from the offset row's 3 sigma, which misses its own
+0.2 dB limit.
 
 .. figure:: model_gain.png
 
    Gain at the trimmed code against frequency at the corner's temperature, and against
-   temperature at 60 GHz, from ``make model-curves`` (model). A code trimmed at one
-   temperature moves by about 1.6 to 2.1 dB over -20 to 85 C, so the trim must be run at
-   the temperature of use.
+   temperature at 60 GHz, from ``make model-curves`` (model). A code trimmed at 27 C moves by
+   0.11 to 0.38 dB over -20 to 85 C at the locked corners (own row drift_held_code, drift
+   bench), so a part trimmed at the tester's temperature stays in the window where it is used.
 
 Trim budget
 -----------
@@ -744,44 +882,49 @@ at 3 sigma, stay inside 1.5 dB of 14 dB.
    * - Quantisation, one-sided search
      - systematic
      - 0.25
-     - 0.247 (half of the largest step, 0.494)
+     - 0.17 / 0.18 / 0.15 (half of the largest step)
      - sweep (dac_step)
    * - Reference termination (rppd), tap cmim and detector inputs at their corners
      - systematic
      - 0.34
-     - 0.02 / 0.30 / 0.29 (balance 14.02 / 14.30 / 13.71)
+     - 0.03 / 0.30 / 0.28 (balance 14.03 / 14.30 / 13.72)
      - model (target_db, own row balance_gain)
-   * - Compression, tone gain against the .sp S21 at the trimmed code
+   * - Large-signal gain, the tone gain against the .sp S21 at the trimmed code
      - systematic
      - 0.1
-     - 0.14 / 0.11 / 0.11
-     - trim (s21_db less gain_db)
+     - 0.56 / 0.24 / 0.62 (tone above S21)
+     - trim (gain_db less s21_db)
    * - Settling left at the decision
      - systematic
      - 0.1
-     - 0.022 / 0.054 / 0.064
+     - 0.005 / 0.010 / 0.008
      - trim (settle)
    * - Tester's source match (0.15) and 20 fF more pad at any port
      - systematic
      - 0.4
-     - 0.32 / 0.37 / 0.28
+     - 0.24 / 0.25 / 0.34
      - tester (tester_sensitivity)
    * - Detectors, tap ratio and comparator after the zero, 3 sigma
      - random
      - 0.2
-     - 0.26 / 0.28 / 0.32
-     - offset (offset, schematic)
+     - 0.26 / 0.27 / 0.32
+     - offset (offset)
    * - Sum
      -
      - 1.39
-     - 1.01 / 1.36 / 1.32
+     - 1.27 / 1.25 / 1.72
      -
 
-The figures are extracted except the offset line, from the clean-clone run at commit
-a84122e. The compression line is over its allotment by up to 0.04 dB and the offset line by
-up to 0.12 dB, and the sum stays inside the 1.5 dB window at every corner. The offset bench
-drives the detectors through the chip's own tap and reference port, so its line holds the
-tap and port ratio spread too (the balance spread alone is 0.054 dB sigma).
+The figures are from COMMIT_RUN. The third stage makes the tone gain at -20 dBm 0.24 to
+0.62 dB larger than the small-signal S21, where the two-stage chain compressed by 0.11 to
+0.14 dB, so the search balances the tone and leaves S21 that much under the target. That
+line is over its allotment at every corner, the offset line by up to 0.12 dB, and the sum at
+fast_hot is 0.22 dB over the window. The trimmed S21 still lies inside it at every corner
+(s21_trimmed 12.90 to 14.12 dB over 15 samples), because the terms do not all take their
+worst sign together. Setting the tap so that the balance sits half a step above 14 dB (review
+P2) would centre it. The offset bench drives the detectors through the chip's own tap and
+reference port, so its line holds the tap and port ratio spread too (the balance spread
+alone is 0.042 dB sigma).
 
 Crossings
 ---------

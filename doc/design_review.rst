@@ -224,3 +224,106 @@ collector-to-base wiring beside it. Gain and stability were run again (stages an
 benches). D4, D5 and the probe pads were run together, not one by one. At tt the sweep then
 gave 10.49 dB at code 0 and 16.18 dB at code 31 with mu 1.057, and the stages bench mu 1.021
 and 1.056.
+
+Review of the drawn core
+------------------------
+
+The drawn core, its benches and the datasheet were read once more, and the sweep bench was
+run at 21 points of the operating range. The faults below were mended in the three-stage
+design. Each line gives the run that shows it and its figure now (COMMIT_RUN).
+
+E1, emitter return
+~~~~~~~~~~~~~~~~~~
+
+A capacitance extraction gives no inductance, so the benches carried no path from the RF
+emitters to ground, where stage 1's emitters went through a 31 um Metal2 strap and 16 um of
+Metal1 to the tie row (*degrading* every gain row). Stages 1 and 2 are now drawn on ground
+meshes: each emitter drops through its own via stack into Metal3 and Metal4 ribs that run
+to a rail under the array, and the ``vss`` pin covers the rail. ``tools/emitter_return.py``
+computes each core's return from the mesh geometry in ``layout/emitter_mesh.py``, which the
+layout scripts draw from, with the partial self-inductance of a rectangular bar and the
+mutual partial inductance of parallel bars (Ruehli, Grover), solved over the bar network,
+and the sheet and via resistances of the kit. It writes ``top/emitter_return.sp``, which
+every bench carries beside each core in ``top/rf_chain.sp``. ``tests/test_emitter_return.py``
+holds the formulas to known cases (22 tests).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Return now
+     - Same function on the old drawing
+   * - stage1_core (4 Nx=1)
+     - 0.32 pH, 0.49 ohm
+     - 11.6 pH, 2.80 ohm
+   * - stage2_core (6 Nx=1)
+     - 0.27 pH, 0.33 ohm
+     - 2.37 pH, 1.10 ohm
+   * - stage3_core (6 Nx=1, planned mesh)
+     - 0.27 pH, 0.33 ohm
+     - not drawn
+
+With the mesh return in place of none, S21 of each stage alone fell by about 0.08 dB (tt,
+schematic), against about 2 dB that the old straps would have cost at code 31.
+
+E2, base feeds
+~~~~~~~~~~~~~~
+
+Stage 1's base saw ``xrb`` (about 300 ohm) to a feed node held at AC ground by the 16 pF of
+the thermal lead, and stage 2's saw about 200 ohm to ``bias2`` (*degrading*). ``xrb`` is now
+about 500 ohm in stage 1 and 530 ohm in stage 2, with the DC drop kept by ``xrl`` and
+``xrm``, which raised S21 of stage 1 alone from 3.86 / 7.96 to 4.33 / 8.21 dB (codes 0 / 31)
+and of stage 2 alone from 8.04 / 9.08 to 8.47 / 9.31 dB (tt, schematic). A 1 kohm ``xrb``
+gave 0.4 dB more but took stage 1's mu to 0.995 at fast devices and -20 C, and the opened
+bases made the passive crossings unstable until the base damping was rebuilt (stage 1 an
+in-band pair ahead of the below-band one, stage 2 a shunt rppd behind 700 pH), after which
+every point of the operating range holds mu above 1.015 for each stage (stages bench at
+every point, ``make crossings``). The thermal lead moved from the 16 pF bypass of ``xrl``,
+which the base network's charge undid, to the spread capacitance of a 52 kohm ``xrm``.
+Settle is 0.0045 to 0.010 dB at the locked corners and 0.0098 dB at fast devices and
+-20 C (own rows settle and settle_cold_fast, trim bench), against 0.146 and 0.186 dB with
+the opened bases and the old lead.
+
+E4, bias DAC current and area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC drew 5.3 mA at every code and took 88 % of the drawn area (*degrading*). The new
+DAC (``cells/make_bias_dac.py``) codes stage 1 alone. Its bits are cascoded sources steered
+between ``out1`` and a dump, so steering no longer kicks the gate lines, and the diode that
+recovered the old gate line, the 1.6 mA PTAT cell and the dumped full scale of two outputs
+are gone. Its own current is 0.57 to 0.60 mA at tt over the 32 codes (scratch decks of the
+DAC alone), ``out1`` settles within 0.31 % 3 ns after a code step at tt, slow and fast, and
+its devices add up to about 23,300 um2, or about 37,000 um2 with wiring by estimate against
+the 40,000 um2 that the next drawing must meet. It is not drawn yet.
+
+Review of the plan for the third stage
+--------------------------------------
+
+P1, a third stage on the code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two stages spread their code-0 gain by 4.4 dB over 21 points, with a slope ratio of 1.45,
+and a third stage on the same code would have made both worse (*blocking* dac_step and
+function). ``tools/gain_table.py`` sweeps each stage alone against the current into its
+bias pin at every point of the operating range and cascades them for any law of the DAC,
+and ``make gain-table`` writes the table and the law's figures (``doc/gain_table.md``). The
+design takes both levers. Stages 2 and 3 are off the code, on fixed currents, and every
+output's current is a sum of a fixed share, a PTAT share and a tracking share that rises
+fivefold from -20 to 85 C and by a third at wcs resistors, so the gain at a fixed code moves
+little. The shares were chosen by a search over the table of the 27 points of the process
+corners with their own passives. There the code-0 gain spreads 1.63 dB with a slope ratio of
+1.25 (cascade of the stages alone), and the chip's sweep bench gives a range of 7.56 to
+8.50 dB with steps of at most 0.362 dB at the locked corners (dac_range, dac_step). The
+passive crossings that put slow devices with fast passives, or fast devices with slow
+passives, spread the code-0 gain to 12.1 dB, which no 5-bit law with steps under 0.5 dB can
+span, and they stand in ``signoff/pending`` with that analysis.
+
+P3, drift of a held code
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A code set at one temperature left the window at another (*degrading*): the two-stage part
+trimmed at tt and 27 C moved from 14.95 to 13.15 dB between -20 and 85 C. The own row
+``drift_held_code`` finds the code that the search would set at 27 C and reads S21 there at
+-20 and 85 C (``benches/drift.sp``). It gives 0.38 / 0.11 / 0.34 dB at tt / slow_cold /
+fast_hot against 1 dB, and at most 0.78 dB over the process corners with their own passives
+(``make crossings``).

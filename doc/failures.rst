@@ -99,6 +99,19 @@ Mirror lead set on the schematic only
    capacitance closely. ``xrm`` was shortened to 200 um with the wiring in place and the
    law taken back with ``xre``.
 
+Stage 3 tuned on a placeholder emitter return
+   Stage 3 was first tuned with 4 pH and 0.3 ohm from its emitters to ground, a guess made
+   before the ground mesh was planned. With the mesh's own 0.27 pH in its place, the stage
+   alone fell to a least mu of 0.835, because the larger return had been damping it. The
+   embedding was tuned again on the mesh's figure (``top/emitter_return.sp``), and the stage
+   alone now keeps 1.003 to 1.006 over the operating range (stages bench, schematic).
+
+Stage 3 base bypass that followed the cap corner
+   With a bypass of the base damping as large as stage 2's, fast devices with wcs
+   capacitors gave stage 3 alone a least mu of 0.78 in band, for the cause that
+   "Base damping that followed the cap corner" gives for stages 1 and 2. ``xcbs`` was made
+   smaller (5.27 um square) so that some damping is left in band at that corner.
+
 Bias DAC
 --------
 
@@ -656,6 +669,73 @@ Crossings on the drawn core
    drawn wiring took the top of the range. The causes follow those of the rows named in the
    datasheet (stage 1's thermal lead when cold, and the DAC law at the supply ends), and none
    is mended.
+
+Law of the two-stage DAC on three stages
+   A law whose outputs mix only a fixed and a PTAT share could not hold the window ends and
+   the new drift row together. On a gain table of the stages before this issue's fixes (each
+   stage alone against its bias current at the 27 points of the process corners with their
+   own passives, cascaded, with stage 2 standing in for stage 3; scratch copies of the search
+   now in ``tools/gain_table.py``), the best such law that kept S21 at the code found at 27 C
+   within 1 dB from -20 to 85 C still reached 13.5 dB at code 0 or a step of 0.58 dB. A PTAT
+   current rises by 1.4 times over the range, and holding the gain needs about that in the
+   steep part of the law and much more near its top, where the peak itself falls with
+   temperature. The same search with a share rising as T squared met every limit at the 27
+   points (drift 0.9 dB), and so did one with a share modelled on the current left in a diode
+   beside an rsil resistor (drift 1.0 dB, code 0 at most 12.6 dB, code 31 at least 15.3 dB,
+   steps at most 0.48 dB). The DAC gained that tracking line. A line that follows an HBT's
+   base current would track the device corner instead of the resistor's (beta is 1.8 times
+   lower at hbt_wcs and 2.2 times lower at 85 C than at -20 C, at 1 mA), but the base
+   current is about 1.5 uA at 1 mA, so the hundreds of microamperes that the law needs would
+   take a copy gain of several hundred.
+
+Stages bench slowed by twelve S-parameter ports
+   With stage 3 and its bare core added as two more port pairs, the stages bench ran for
+   over 16 CPU-minutes a run where eight ports had taken about 20 CPU-s. ngspice's sp
+   analysis took 2.4 s for 20 frequencies with eight ports, 25 s with nine and over 100 s
+   with ten. The bare cores are now read by two ac analyses, each driving one side with the
+   other shorted, which give their Y-parameters directly, and only the three stages are sp
+   ports (8 s a run).
+
+Operating point lost in the gain table's sweeps
+   Stepping a stage's bias current with alterparam and a reset started each operating point
+   from zero, and at 85 C some points lost it to the RF devices' self-heating ("timestep too
+   small"). The table now steps the current source with alter, so each point starts from the
+   last, and the rare point that still fails is left out of that stage's table and
+   interpolated over, as the tool says. A sweep that loses more than three points, or an end
+   point, fails.
+
+Operating point lost at the DAC's diode HBTs
+   The sweep bench at slow_cold lost the operating point at one code of the 32 ("Transient
+   op failed"), with the tracking line's HBTs' thermal nodes at NaN, where that line carries
+   little current. Switching off those HBTs' self-heating (``selft=0``) made it worse: the
+   operating point then started from a singular matrix at their internal nodes and failed at
+   slow devices and 85 C (sweep and ends benches at four points of ``make crossings``).
+   Self-heating is back on, and ``benches/chip_sp.sp`` now puts 1 Tohm from every node to
+   ground, as the trim and model benches already did, after which the sweep and ends benches
+   pass at all 39 points.
+
+Balance moved by the pads after the new matches
+   With stage 1's new base damping and stage 3 at the output, 20 fF more pad at ``rf_in``
+   moved the detector balance by 0.48 dB and at ``rf_out`` by 0.40 dB (tester bench, tt),
+   against 0.4 dB (own row tester_sensitivity). The input pad inductor ``xlpad`` was retuned
+   from 333 to 210 pH and ``xout_tune`` from 257 to 180 pH, which gave 0.24 and 0.21 dB,
+   with the source match now the largest term (0.25 dB), S11 over the band from -10.7 to
+   -11.4 dB and S21 at 60 GHz unchanged (scratch copies of the tester and sweep decks).
+
+Tone gain above S21 with three stages
+   With the third stage, the trim bench's tone gain at -20 dBm is 0.56 / 0.24 / 0.62 dB above
+   the .sp S21 at the chosen code (tt / slow_cold / fast_hot), where the two-stage chain read
+   0.11 to 0.14 dB under it. The search balances the tone, so S21 lands that much under the
+   target. Over the operating range (``make crossings``) the gap follows stage 1's current at
+   the chosen code: 1.54 dB at 0.12 mA (fast devices, -20 C), 1.0 dB at 0.18 mA, 0.6 dB at
+   0.28 mA, none at 0.45 mA and -0.3 dB at 0.8 mA, because the tone at stage 1's base is
+   comparable with VT there and raises its mean current. At fast devices and -20 C the trimmed
+   S21 is 11.97 to 12.21 dB against 12.5 dB (own row s21_trimmed_cold_fast, pending). Law
+   searches over the gain table with a floor on stage 1's current at code 0 found that a
+   floor of 0.25 mA leaves the chain about 2 dB too much gain, which stage 2, held at 650 uA
+   or more by its stability, and stage 3, held at 5 mA or more by the output swing, cannot
+   give back (code 0 up to 12.97 dB). The fix needs less gain in stage 2 or 3 by design, or
+   the balance half a step above 14 dB (review P2), and is not made yet.
 
 Layout
 ------

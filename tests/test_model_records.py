@@ -65,7 +65,7 @@ def test_draws_are_seeded_and_sized():
     first = records.draws("tt", 4000, 0.24)
     assert np.array_equal(first, records.draws("tt", 4000, 0.24))
     assert not np.array_equal(first, records.draws("fast_hot", 4000, 0.24))
-    assert np.std(first, axis=0) == pytest.approx([0.24, 0.087, 0.054], rel=0.05)
+    assert np.std(first, axis=0) == pytest.approx([0.24, 0.085, 0.042], rel=0.05)
 
 
 def test_corner_temperature_is_where_every_code_was_swept():
@@ -80,11 +80,11 @@ def test_corner_temperature_is_where_every_code_was_swept():
 
 def test_mirror_sigma_from_code0():
     points = sweep_points(27.0, range(32), 9.49) + sweep_points(85.0, [0, 4], 8.0)
-    assert records.mirror_sigma("tt", points) == pytest.approx(0.2333, abs=1e-4)
+    assert records.mirror_sigma("tt", points) == pytest.approx(0.76, abs=1e-4)
     points = sweep_points(85.0, range(32), 9.49) + sweep_points(27.0, [0, 4], 8.0)
-    assert records.mirror_sigma("fast_hot", points) == pytest.approx(0.5, abs=1e-4)
+    assert records.mirror_sigma("fast_hot", points) == pytest.approx(0.9933, abs=1e-4)
     with pytest.raises(records.RecordError):
-        records.mirror_sigma("tt", sweep_points(27.0, range(32), 10.5))
+        records.mirror_sigma("tt", sweep_points(27.0, range(32), 12.5))
 
 
 @pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icarus")

@@ -54,11 +54,15 @@ LINE_LOAD_V = 0.9
 # because the chip's pads, tap and output tuning read about 0.6 dB under the cascade at code 31
 # and the end-code rows take 3 sigma of mismatch
 LIMITS = {"code0_max_db": 12.0, "code31_min_db": 16.3, "step_max_db": 0.47, "step_min_db": 0.02,
-          "drift_max_db": 0.95, "stage_current_max_ma": 24.0, "out2_min_ua": 650.0}
+          "drift_max_db": 0.95, "stage_current_max_ma": 24.0, "out2_min_ua": 650.0, "stage3_min_ma": 5.0}
 
 # stage 2 alone keeps mu above 1 at fast devices with wcs passives and -20 C only from about
 # 650 ua into its bias pin, and the stages' current at code 31 at tt leaves room in 32 mW
-# for the dac, the detectors and the comparator
+# for the dac, the detectors and the comparator; stage 3 carries the output swing, about
+# 3 ma peak at -6 dbm into 50 ohm, so it keeps at least 5 ma. Stage 1's least current is
+# printed without a limit: below about 0.5 ma it turns the -20 dbm test tone into more gain
+# than the .sp s21 (1.5 db at 0.12 ma, trim bench), and a floor of 0.25 ma found no law
+# that holds the other limits
 TYPICAL = ("tt", 27, 1.2)
 
 
@@ -308,7 +312,15 @@ def judge(table, law, points):
             stage_current += np.interp(np.log(current[0]), np.log(stage_entry["bias_ua"]),
                                        stage_entry["supply_a"]) * 1e3
     out2 = min(output_currents(law, table[point_key(point)]["lines"])[1].min() for point in points)
+    stage1 = min(np.interp(np.log(output_currents(law, table[point_key(point)]["lines"], np.array([0]))[0][0]),
+                           np.log(table[point_key(point)]["stage1"]["bias_ua"]),
+                           table[point_key(point)]["stage1"]["supply_a"]) * 1e3 for point in points)
+    stage3 = min(np.interp(np.log(output_currents(law, table[point_key(point)]["lines"], np.array([0]))[2][0]),
+                           np.log(table[point_key(point)]["stage3"]["bias_ua"]),
+                           table[point_key(point)]["stage3"]["supply_a"]) * 1e3 for point in points)
     figures = {
+        "stage1_min_ma": stage1,
+        "stage3_min_ma": stage3,
         "stage_current_max_ma": stage_current,
         "out2_min_ua": out2,
         "code0_max_db": max(values[0] for values in gains.values()),
@@ -323,7 +335,7 @@ def judge(table, law, points):
 def shortfall(figures):
     """Squared misses of the limits, weighted so that a step counts like a dB of window."""
     weights = {"code0_max_db": 1, "code31_min_db": 1, "step_max_db": 20, "step_min_db": 20, "drift_max_db": 3,
-               "stage_current_max_ma": 1, "out2_min_ua": 0.05}
+               "stage_current_max_ma": 1, "out2_min_ua": 0.05, "stage3_min_ma": 1}
     total = 0.0
     for name, limit in LIMITS.items():
         miss = figures[name] - limit if "_max" in name else limit - figures[name]
@@ -333,7 +345,7 @@ def shortfall(figures):
 
 # margins in units of a typical allowance: a dB of window, a tenth of a dB of step, half a dB of drift
 MARGIN_UNITS = {"code0_max_db": 1.0, "code31_min_db": 1.0, "step_max_db": 0.1, "step_min_db": 0.1,
-                "drift_max_db": 0.5, "stage_current_max_ma": 2.0, "out2_min_ua": 50.0}
+                "drift_max_db": 0.5, "stage_current_max_ma": 2.0, "out2_min_ua": 50.0, "stage3_min_ma": 1.0}
 
 
 def least_margin(figures):
@@ -426,9 +438,32 @@ def generator_law():
     return {output: dict(shares) for output, shares in generator.SHARES_UA.items()}
 
 
+# bias-pin currents at which the stage table is printed, in ua
+STAGE_TABLE_UA = {1: (40, 80, 160, 320), 2: (400, 800, 1200, 1600), 3: (200, 400, 600, 800)}
+
+
+def stage_table(table, points):
+    """S21 at 60 GHz of each stage alone at a few bias currents, at the given points."""
+    rows = []
+    for stage in STAGES:
+        currents = STAGE_TABLE_UA[stage]
+        rows += ["", f"Stage {stage} alone, S21 at 60 GHz in dB against the current into its bias pin:", "",
+                 "| Point | " + " | ".join(f"{current} uA" for current in currents) + " |",
+                 "|---|" + "---|" * len(currents)]
+        for point in points:
+            values = [20 * np.log10(abs(stage_s(table[point_key(point)][f"stage{stage}"], current)[0, 1, 0]))
+                      for current in currents]
+            rows.append(f"| {point_key(point)} | " + " | ".join(f"{value:.2f}" for value in values) + " |")
+    return rows
+
+
 def report(table, law, points):
     figures, gains = judge(table, law, points)
-    rows = ["| Point | Code 0 | Code 16 | Code 31 | Range | Largest step | Least step | I1, I2, I3 at code 16 (uA) |",
+    rows = ["Written by `make gain-table` (tools/gain_table.py) for the law of cells/make_bias_dac.py. "
+            "Each stage alone between 50 ohm against an ideal current into its bias pin, cascaded, "
+            "with the DAC's lines measured alone; S21 at 60 GHz in dB, and the three bias-pin "
+            "currents at code 16.", "",
+            "| Point | Code 0 | Code 16 | Code 31 | Range | Largest step | Least step | I1, I2, I3 at code 16 (uA) |",
             "|---|---|---|---|---|---|---|---|"]
     for point in points:
         values = gains[point]
@@ -437,14 +472,23 @@ def report(table, law, points):
         rows.append(f"| {point_key(point)} | {values[0]:.2f} | {values[16]:.2f} | {values[31]:.2f} | "
                     f"{values[31] - values[0]:.2f} | {steps.max():.3f} | {steps.min():.3f} | "
                     + ", ".join(f"{current:.0f}" for current in currents) + " |")
-    code0 = [gains[point][0] for point in points]
-    slopes = []
-    for point in points:
-        current = output_currents(law, table[point_key(point)]["lines"])[0]
-        slopes.append((gains[point][31] - gains[point][0]) / np.log(current[31] / current[0]))
-    rows += ["", f"spread of code 0 over the points (S): {max(code0) - min(code0):.2f} dB",
-             f"largest over least slope (A_max/A_min): {max(slopes) / min(slopes):.2f}"]
-    rows += [f"{name}: {value:.3f} (limit {LIMITS[name]})" for name, value in figures.items()]
+    groups = [("every point", points)]
+    main = [point for point in points if point[0] in ("tt", "ss", "ff")]
+    if len(main) < len(points):
+        groups.insert(0, ("the process corners with their own passives", main))
+    for title, members in groups:
+        group_figures, _ = judge(table, law, members)
+        code0 = [gains[point][0] for point in members]
+        slopes = []
+        for point in members:
+            current = output_currents(law, table[point_key(point)]["lines"])[0]
+            slopes.append((gains[point][31] - gains[point][0]) / np.log(current[31] / current[0]))
+        rows += ["", f"Over {title} ({len(members)} points):", "",
+                 f"- spread of code 0 (S): {max(code0) - min(code0):.2f} dB",
+                 f"- largest over least slope of the law (A_max/A_min): {max(slopes) / min(slopes):.2f}"]
+        rows += [f"- {name}: {value:.3f} " + (f"(search limit {LIMITS[name]})" if name in LIMITS else "(no search limit)")
+                 for name, value in group_figures.items()]
+    rows += stage_table(table, [point for point in points if point[2] == 1.2])
     return "\n".join(rows)
 
 

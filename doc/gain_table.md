@@ -1,3 +1,5 @@
+Written by `make gain-table` (tools/gain_table.py) for the law of cells/make_bias_dac.py. Each stage alone between 50 ohm against an ideal current into its bias pin, cascaded, with the DAC's lines measured alone; S21 at 60 GHz in dB, and the three bias-pin currents at code 16.
+
 | Point | Code 0 | Code 16 | Code 31 | Range | Largest step | Least step | I1, I2, I3 at code 16 (uA) |
 |---|---|---|---|---|---|---|---|
 | tt_-20_1.08 | 9.68 | 15.18 | 19.15 | 9.47 | 0.391 | 0.221 | 85, 999, 446 |
@@ -64,12 +66,108 @@
 | ff_passives_slow_85_1.20 | 16.36 | 21.40 | 24.79 | 8.43 | 0.377 | 0.188 | 126, 1221, 480 |
 | ff_passives_slow_85_1.32 | 16.67 | 21.75 | 25.15 | 8.47 | 0.376 | 0.188 | 126, 1224, 481 |
 
-spread of code 0 over the points (S): 12.13 dB
-largest over least slope (A_max/A_min): 1.63
-stage_current_max_ma: 15.847 (limit 24.0)
-out2_min_ua: 959.590 (limit 650.0)
-code0_max_db: 16.673 (limit 12.0)
-code31_min_db: 12.088 (limit 16.3)
-step_max_db: 0.456 (limit 0.47)
-step_min_db: 0.122 (limit 0.02)
-drift_max_db: 1.037 (limit 0.95)
+Over the process corners with their own passives (27 points):
+
+- spread of code 0 (S): 1.63 dB
+- largest over least slope of the law (A_max/A_min): 1.25
+- stage1_min_ma: 0.076 (no search limit)
+- stage3_min_ma: 5.902 (search limit 5.0)
+- stage_current_max_ma: 15.847 (search limit 24.0)
+- out2_min_ua: 965.565 (search limit 650.0)
+- code0_max_db: 11.313 (search limit 12.0)
+- code31_min_db: 16.981 (search limit 16.3)
+- step_max_db: 0.402 (search limit 0.47)
+- step_min_db: 0.122 (search limit 0.02)
+- drift_max_db: 0.582 (search limit 0.95)
+
+Over every point (63 points):
+
+- spread of code 0 (S): 12.13 dB
+- largest over least slope of the law (A_max/A_min): 1.63
+- stage1_min_ma: 0.076 (no search limit)
+- stage3_min_ma: 5.599 (search limit 5.0)
+- stage_current_max_ma: 15.847 (search limit 24.0)
+- out2_min_ua: 959.590 (search limit 650.0)
+- code0_max_db: 16.673 (search limit 12.0)
+- code31_min_db: 12.088 (search limit 16.3)
+- step_max_db: 0.456 (search limit 0.47)
+- step_min_db: 0.122 (search limit 0.02)
+- drift_max_db: 1.037 (search limit 0.95)
+
+Stage 1 alone, S21 at 60 GHz in dB against the current into its bias pin:
+
+| Point | 40 uA | 80 uA | 160 uA | 320 uA |
+|---|---|---|---|---|
+| tt_-20_1.20 | -8.86 | -3.26 | 3.77 | 7.58 |
+| tt_27_1.20 | -9.48 | -4.21 | 3.07 | 7.12 |
+| tt_85_1.20 | -10.03 | -5.21 | 2.23 | 6.54 |
+| ss_-20_1.20 | -8.08 | -2.38 | 3.89 | 6.69 |
+| ss_27_1.20 | -8.64 | -3.12 | 3.39 | 6.24 |
+| ss_85_1.20 | -9.18 | -3.97 | 2.73 | 5.65 |
+| ff_-20_1.20 | -9.71 | -4.14 | 3.42 | 8.42 |
+| ff_27_1.20 | -10.38 | -5.25 | 2.46 | 7.88 |
+| ff_85_1.20 | -10.96 | -6.38 | 1.37 | 7.23 |
+| tt_res_slow_cap_fast_-20_1.20 | -9.03 | -2.99 | 4.15 | 7.68 |
+| tt_res_slow_cap_fast_27_1.20 | -9.69 | -3.94 | 3.49 | 7.23 |
+| tt_res_slow_cap_fast_85_1.20 | -10.28 | -4.97 | 2.69 | 6.64 |
+| tt_res_fast_cap_slow_-20_1.20 | -8.75 | -3.60 | 3.22 | 7.33 |
+| tt_res_fast_cap_slow_27_1.20 | -9.34 | -4.55 | 2.48 | 6.86 |
+| tt_res_fast_cap_slow_85_1.20 | -9.85 | -5.53 | 1.60 | 6.27 |
+| ss_passives_fast_-20_1.20 | -9.48 | -4.37 | 2.02 | 5.70 |
+| ss_passives_fast_27_1.20 | -10.03 | -5.15 | 1.48 | 5.28 |
+| ss_passives_fast_85_1.20 | -10.54 | -6.01 | 0.78 | 4.72 |
+| ff_passives_slow_-20_1.20 | -8.32 | -2.07 | 5.75 | 9.54 |
+| ff_passives_slow_27_1.20 | -9.03 | -3.19 | 4.91 | 9.04 |
+| ff_passives_slow_85_1.20 | -9.65 | -4.36 | 3.92 | 8.44 |
+
+Stage 2 alone, S21 at 60 GHz in dB against the current into its bias pin:
+
+| Point | 400 uA | 800 uA | 1200 uA | 1600 uA |
+|---|---|---|---|---|
+| tt_-20_1.20 | 7.41 | 9.63 | 10.22 | 10.40 |
+| tt_27_1.20 | 6.60 | 9.06 | 9.69 | 9.85 |
+| tt_85_1.20 | 5.67 | 8.37 | 9.05 | 9.15 |
+| ss_-20_1.20 | 6.60 | 8.50 | 9.00 | 9.14 |
+| ss_27_1.20 | 5.86 | 7.93 | 8.45 | 8.55 |
+| ss_85_1.20 | 4.99 | 7.24 | 7.76 | 7.79 |
+| ff_-20_1.20 | 8.03 | 10.65 | 11.35 | 11.55 |
+| ff_27_1.20 | 7.13 | 10.06 | 10.83 | 11.03 |
+| ff_85_1.20 | 6.10 | 9.35 | 10.21 | 10.39 |
+| tt_res_slow_cap_fast_-20_1.20 | 7.12 | 9.36 | 9.95 | 10.11 |
+| tt_res_slow_cap_fast_27_1.20 | 6.34 | 8.80 | 9.43 | 9.56 |
+| tt_res_slow_cap_fast_85_1.20 | 5.43 | 8.13 | 8.79 | 8.83 |
+| tt_res_fast_cap_slow_-20_1.20 | 7.56 | 9.76 | 10.35 | 10.53 |
+| tt_res_fast_cap_slow_27_1.20 | 6.73 | 9.17 | 9.81 | 9.98 |
+| tt_res_fast_cap_slow_85_1.20 | 5.77 | 8.47 | 9.16 | 9.31 |
+| ss_passives_fast_-20_1.20 | 5.36 | 7.56 | 8.23 | 8.50 |
+| ss_passives_fast_27_1.20 | 4.59 | 7.00 | 7.72 | 7.98 |
+| ss_passives_fast_85_1.20 | 3.70 | 6.32 | 7.08 | 7.32 |
+| ff_passives_slow_-20_1.20 | 9.54 | 11.66 | 12.06 | 12.04 |
+| ff_passives_slow_27_1.20 | 8.69 | 11.09 | 11.52 | 11.45 |
+| ff_passives_slow_85_1.20 | 7.70 | 10.41 | 10.87 | 10.66 |
+
+Stage 3 alone, S21 at 60 GHz in dB against the current into its bias pin:
+
+| Point | 200 uA | 400 uA | 600 uA | 800 uA |
+|---|---|---|---|---|
+| tt_-20_1.20 | 7.09 | 8.93 | 9.36 | 9.44 |
+| tt_27_1.20 | 6.31 | 8.33 | 8.78 | 8.84 |
+| tt_85_1.20 | 5.39 | 7.61 | 8.08 | 8.02 |
+| ss_-20_1.20 | 6.59 | 8.19 | 8.56 | 8.61 |
+| ss_27_1.20 | 5.84 | 7.56 | 7.94 | 7.95 |
+| ss_85_1.20 | 4.95 | 6.80 | 7.17 | 7.04 |
+| ff_-20_1.20 | 7.42 | 9.54 | 10.02 | 10.12 |
+| ff_27_1.20 | 6.58 | 8.95 | 9.48 | 9.56 |
+| ff_85_1.20 | 5.61 | 8.25 | 8.82 | 8.84 |
+| tt_res_slow_cap_fast_-20_1.20 | 6.62 | 8.45 | 8.87 | 8.93 |
+| tt_res_slow_cap_fast_27_1.20 | 5.86 | 7.86 | 8.30 | 8.31 |
+| tt_res_slow_cap_fast_85_1.20 | 4.97 | 7.15 | 7.58 | 7.37 |
+| tt_res_fast_cap_slow_-20_1.20 | 7.37 | 9.21 | 9.64 | 9.74 |
+| tt_res_fast_cap_slow_27_1.20 | 6.57 | 8.60 | 9.06 | 9.15 |
+| tt_res_fast_cap_slow_85_1.20 | 5.64 | 7.87 | 8.36 | 8.40 |
+| ss_passives_fast_-20_1.20 | 4.72 | 6.55 | 7.07 | 7.24 |
+| ss_passives_fast_27_1.20 | 3.98 | 5.96 | 6.51 | 6.68 |
+| ss_passives_fast_85_1.20 | 3.10 | 5.24 | 5.82 | 5.95 |
+| ff_passives_slow_-20_1.20 | 9.60 | 11.29 | 11.52 | 11.39 |
+| ff_passives_slow_27_1.20 | 8.77 | 10.70 | 10.93 | 10.69 |
+| ff_passives_slow_85_1.20 | 7.81 | 9.99 | 10.19 | 9.54 |
