@@ -191,7 +191,7 @@ The line figures are from scratch decks of the DAC alone. The DAC's own current 
 does not reach an output) is 0.57 to 0.60 mA over the 32 codes at tt. ``out1`` settles
 within 0.31 % of its final value 3 ns after the code steps 16 to 8, 15 to 16, 0 to 31 and
 31 to 0 at tt, slow and fast (stage mirrors as loads), and ``out2`` and ``out3`` move by at
-most 0.12 %. The least step of ``out1`` is 2.37 uA at tt (dac bench, schematic).
+most 0.12 %. The least step of ``out1`` is 2.51 / 2.47 / 2.52 uA at tt / slow_cold / fast_hot (dac bench, schematic).
 
 The shares come from a search over the gain table (``tools/gain_table.py``): each stage alone
 swept against the current into its bias pin at every process corner with its own passives,
@@ -224,7 +224,7 @@ the logic in co-simulation.
 
 #. Apply ``vdd`` and the 50 uA reference current with ``rst_n`` low and both tone outputs
    off, and wait at least 1 us for the bias to start. The ``startup`` bench holds the stage
-   currents within 0.13 % of their final values at 1 us (extracted).
+   currents within 0.003 % of their final values at 1 us (stages 1 and 2 extracted).
 #. Apply the 250 MHz clock through a source of about 50 ohm and release ``rst_n`` (the bench
    releases it at 4 ns, with the first rising edge at 2 ns). The logic sets the code to 0 and
    holds ``zero`` high for 12 rising edges from the first one after the release, while the
@@ -362,13 +362,13 @@ Performance
 
 Every row of the specification and every own row of the project (marked *own*) is listed
 below with its figure at each sign-off corner, from the clean-clone run of ``.ci/run`` at
-commit a84122e (``signoff run signoff/silgam.toml``). Rows with an ``at`` condition run at
+commit 729f1e3 (``signoff run signoff/silgam.toml``). Rows with an ``at`` condition run at
 their corner with that supply or temperature. Where a row asks for mismatch samples, the
 figure is the range of the samples, or the mean plus or minus 3 sigma as the condition
 says. *Stretch* rows gate nothing. Every missed row stands in ``signoff/pending`` with its
 attempts, which ``doc/failures.rst`` records. Sign-off's own table calls every netlist of this
-configuration "schematic", but each run's ``cells.spice`` holds the extracted stages and
-DAC.
+configuration "schematic", but each run's ``cells.spice`` holds the extracted stages 1
+and 2.
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +384,7 @@ DAC.
    * - function_typical
      - 
      - 12.5 to 15.5 dB
-     - 14.02
+     - 14.05
      - 
      - 
      - trim, extracted
@@ -392,17 +392,17 @@ DAC.
    * - function
      - 
      - 12.5 to 15.5 dB
-     - 14.02
-     - 14.21
-     - 13.60
+     - 14.05
+     - 14.12
+     - 13.82
      - trim, extracted
      - met
    * - s21_trimmed
      - 5 samples
      - 12.5 to 15.5 dB
-     - 13.95 to 14.14
-     - 14.07 to 14.34
-     - 13.47 to 13.76
+     - 13.20 to 13.46
+     - 13.66 to 14.11
+     - 12.90 to 13.15
      - trim, extracted
      - met
    * - search_cycles
@@ -416,55 +416,55 @@ DAC.
    * - stability_k
      - 
      - at least 1
-     - 3.75
-     - 3.52
-     - 3.85
+     - 13.00
+     - 11.96
+     - 14.29
      - sweep, extracted
      - met
    * - stability_mu
      - 
      - at least 1
-     - 1.022
-     - 1.022
-     - 1.022
+     - 1.015
+     - 1.015
+     - 1.015
      - sweep, extracted
      - met
    * - s11
      - 
      - at most -7 dB
-     - -14.61
-     - -10.96
-     - -15.60
+     - -10.87
+     - -13.65
+     - -9.19
      - trim, extracted
      - met
    * - dac_range
      - 
      - at least 6 dB
-     - 6.42
-     - 6.27
-     - 6.79
+     - 8.18
+     - 8.52
+     - 7.57
      - sweep, extracted
      - met
    * - dac_step
      - 
      - at most 0.5 dB
-     - 0.484
-     - 0.488
-     - 0.494
+     - 0.332
+     - 0.363
+     - 0.294
      - sweep, extracted
      - met
    * - dac_monotonic
      - 
      - at least 0 dB
-     - 0.064
-     - 0.063
-     - 0.064
+     - 0.187
+     - 0.174
+     - 0.189
      - sweep, extracted
      - met
    * - power
      - 
      - at most 32 mW
-     - 20.31
+     - 22.49
      - 
      - 
      - trim, extracted
@@ -472,17 +472,17 @@ DAC.
    * - vce_peak
      - vdd 1.32
      - at most 1.55 V
-     - 1.387
-     - 1.384
-     - 1.386
+     - 1.357
+     - 1.368
+     - 1.335
      - trim, extracted
      - met
    * - model_agreement
      - 
      - at most 1 dB
-     - 0.068
-     - 0.088
-     - 0.079
+     - 0.061
+     - 0.090
+     - 0.128
      - model, model and extracted
      - met
    * - stage1_stability
@@ -490,7 +490,7 @@ DAC.
      - at least 1
      - 1.022
      - 1.026
-     - 1.020
+     - 1.019
      - stages, extracted
      - met
    * - stage2_stability
@@ -504,53 +504,53 @@ DAC.
    * - startup
      - 
      - at most 2 %
-     - 0.060
-     - 0.064
-     - 0.121
+     - 0.0003
+     - 0.0021
+     - 0.0003
      - startup, extracted
      - met
    * - stage1_gmax (stretch)
      - 
      - at most 3 dB
-     - 13.99
-     - 12.85
-     - 15.28
+     - 14.41
+     - 13.60
+     - 15.39
      - stages, extracted
-     - missed, pending
+     - stretch, missed
    * - stage2_gmax (stretch)
      - 
      - at most 3 dB
-     - 13.51
-     - 12.57
-     - 14.62
+     - 13.59
+     - 12.78
+     - 14.59
      - stages, extracted
-     - missed, pending
+     - stretch, missed
    * - noise_figure (stretch)
      - 
      - at most 7 dB
-     - 6.60
-     - 6.18
-     - 7.27
+     - 8.56
+     - 7.97
+     - 9.47
      - noise, extracted
-     - missed, pending
+     - stretch, missed
    * - logic_bench
-     - Icarus and Verilator, no transistor corner
+     - 
      - at most 0 failures
-     - 0
+     - 0.000
      - 
      - 
      - logic, model and RTL
      - met
    * - logic_reset
-     - Icarus and Verilator, no transistor corner
+     - 
      - at most 0 outputs
-     - 0
+     - 0.000
      - 
      - 
      - logic, model and RTL
      - met
    * - flow_setup
-     - slow and fast Liberty, 5 % derate
+     - 
      - at least 0 ns
      - 0.453
      - 
@@ -558,7 +558,7 @@ DAC.
      - flow, routed logic
      - met
    * - flow_hold
-     - slow and fast Liberty, 5 % derate
+     - 
      - at least 0 ns
      - 0.122
      - 
@@ -566,9 +566,9 @@ DAC.
      - flow, routed logic
      - met
    * - flow_route
-     - slow and fast Liberty, 5 % derate
+     - 
      - at most 0 violations
-     - 0
+     - 0.000
      - 
      - 
      - flow, routed logic
@@ -578,7 +578,7 @@ DAC.
      - 12.5 to 15.5 dB
      - 
      - 
-     - 13.47
+     - 13.49
      - trim, extracted
      - met
    * - vce_peak_cold_fast (own)
@@ -586,23 +586,23 @@ DAC.
      - at most 1.55 V
      - 
      - 
-     - 1.460
+     - 1.424
      - trim, extracted
      - met
    * - function_hot_slow (own)
      - temp 85; 5 samples
      - 12.5 to 15.5 dB
      - 
-     - 12.21 to 12.30
+     - 13.95 to 14.36
      - 
      - trim, extracted
-     - missed, pending
+     - met
    * - stability_k_cold_fast (own)
      - temp -20
      - at least 1
      - 
      - 
-     - 2.96
+     - 9.71
      - sweep, extracted
      - met
    * - stability_mu_cold_fast (own)
@@ -610,25 +610,25 @@ DAC.
      - at least 1
      - 
      - 
-     - 1.022
+     - 1.015
      - sweep, extracted
      - met
-   * - dac_range_cold_high (own)
-     - vdd 1.32
+   * - dac_range_hot_slow (own)
+     - temp 85
      - at least 6 dB
      - 
-     - 5.71
+     - 6.19
      - 
      - sweep, extracted
-     - missed, pending
-   * - dac_step_hot_low (own)
-     - vdd 1.08
+     - met
+   * - dac_step_cold_high (own)
+     - vdd 1.32
      - at most 0.5 dB
      - 
+     - 0.374
      - 
-     - 0.508
      - sweep, extracted
-     - missed, pending
+     - met
    * - stage1_stability_cold_fast (own)
      - temp -20
      - at least 1
@@ -645,52 +645,108 @@ DAC.
      - 1.036
      - stages, extracted
      - met
+   * - s21_trimmed_cold_fast (own)
+     - temp -20
+     - 12.5 to 15.5 dB
+     - 
+     - 
+     - 11.95
+     - trim, extracted
+     - missed, pending
+   * - s11_cold_fast (own)
+     - temp -20
+     - at most -7 dB
+     - 
+     - 
+     - -8.28
+     - trim, extracted
+     - met
+   * - stage3_stability_cold_fast (own)
+     - temp -20
+     - at least 1
+     - 
+     - 
+     - 1.003
+     - stages, extracted
+     - met
+   * - drift_held_code_high (own)
+     - vdd 1.32
+     - at most 1 dB
+     - 0.520
+     - 
+     - 
+     - drift, extracted
+     - met
+   * - stage3_stability (own)
+     - 
+     - at least 1
+     - 1.005
+     - 1.006
+     - 1.004
+     - stages, extracted
+     - met
+   * - drift_held_code (own)
+     - 
+     - at most 1 dB
+     - 0.386
+     - 0.103
+     - 0.351
+     - drift, extracted
+     - met
    * - code0_gain (own)
      - 10 samples, mean plus 3 sigma
      - at most 13 dB
-     - 10.21
-     - 8.87
-     - 11.01
+     - 11.75
+     - 10.50
+     - 12.46
      - ends, extracted
      - met
    * - code31_gain (own)
      - 10 samples, mean less 3 sigma
      - at least 15 dB
-     - 15.68
-     - 14.23
-     - 16.76
+     - 17.61
+     - 16.95
+     - 17.45
      - ends, extracted
-     - missed, pending
+     - met
+   * - code0_gain_hot_high (own)
+     - temp 85; vdd 1.32; 10 samples, mean plus 3 sigma
+     - at most 13 dB
+     - 12.43
+     - 
+     - 
+     - ends, extracted
+     - met
    * - code31_gain_hot_slow (own)
      - temp 85; 10 samples, mean less 3 sigma
      - at least 15 dB
      - 
-     - 12.12
+     - 15.63
      - 
      - ends, extracted
-     - missed, pending
+     - met
    * - code16_gain_cold_fast (own)
      - temp -20
      - at most 17 dB
      - 
      - 
-     - 17.17
+     - 15.25
      - ends, extracted
-     - missed, pending
+     - met
    * - offset (own)
      - 10 samples, mean -/+ 3 sigma
      - -0.2 to 0.2 dB
-     - -0.256 / 0.262
-     - -0.214 / 0.280
-     - -0.320 / 0.244
+     - -0.259 / 0.250
+     - -0.229 / 0.265
+     - -0.323 / 0.240
      - offset, schematic
      - missed, pending
    * - hold_drift (own)
      - 10 samples, mean plus 3 sigma
      - at most 0.05 dB
-     - 0.006
-     - 0.005
-     - 0.007
+     - 0.0065
+     - 0.0053
+     - 0.0070
      - offset, schematic
      - met
    * - settle_cold_fast (own)
@@ -698,47 +754,48 @@ DAC.
      - at most 0.1 dB
      - 
      - 
-     - 0.244
+     - 0.010
      - trim, extracted
-     - missed, pending
+     - met
    * - settle (own)
      - 
      - at most 0.1 dB
-     - 0.022
-     - 0.054
-     - 0.064
+     - 0.0034
+     - 0.0064
+     - 0.0087
      - trim, extracted
      - met
    * - tester_sensitivity (own)
      - 
      - at most 0.4 dB
-     - 0.323
-     - 0.367
-     - 0.281
+     - 0.239
+     - 0.253
+     - 0.336
      - tester, extracted
      - met
    * - balance_gain (own)
      - 
      - 13.66 to 14.34 dB
-     - 14.02
+     - 14.03
      - 14.30
-     - 13.71
+     - 13.72
      - model, model and extracted
      - met
    * - balance_spread (own)
      - 30 samples, sigma
      - at most 0.083 dB
-     - 0.054
-     - 0.055
-     - 0.054
+     - 0.042
+     - 0.042
+     - 0.042
      - balance, schematic
      - met
 
-At the trimmed code the search ends on code 15 at tt, 29 at slow_cold and 9 at fast_hot,
-where S21 is 14.16, 14.32 and 13.71 dB, and the DC power is 20.3, 19.7 and 22.2 mW. Every
-one of the 27 trim runs took 126 to 164 CPU-s of ngspice, against the plan's 3 minutes. The
-drawn cells' own configurations pass DRC, LVS and their own rows in the same run (SIGNOFF
-PASS), and silgam ends SIGNOFF OPEN with every failure on the pending list.
+At the trimmed code the search ends on code 10 at tt, 14 at slow_cold and 8 at fast_hot,
+where S21 is 13.49, 13.87 and 13.19 dB, and the DC power is 22.5, 17.5 and 28.6 mW. Every
+one of the 27 trim runs took 102 to 160 CPU-s of ngspice, against the plan's 3 minutes. The
+drawn stages' own configurations pass DRC, LVS and their own rows in the same run (SIGNOFF
+PASS), the DAC's row is open on the schematic until it is drawn, and silgam ends SIGNOFF
+OPEN with every failure on the pending list.
 
 Real-number model
 -----------------
@@ -810,7 +867,7 @@ not use (the other 27 codes at the corner's temperature, and codes 2, 7, 15 and 
      - 43
      - 43
 
-The figures are from the model bench in COMMIT_RUN.
+The figures are from the model bench in the clean-clone run of ``.ci/run`` at commit 729f1e3.
 
 One slope and curvature for every code leave 0.23 to 0.36 dB between the model and the chain
 over the band (``band_error_db``). Only 60 GHz is judged.
@@ -915,7 +972,7 @@ at 3 sigma, stay inside 1.5 dB of 14 dB.
      - 1.27 / 1.25 / 1.72
      -
 
-The figures are from COMMIT_RUN. The third stage makes the tone gain at -20 dBm 0.24 to
+The figures are from the clean-clone run of ``.ci/run`` at commit 729f1e3. The third stage makes the tone gain at -20 dBm 0.24 to
 0.62 dB larger than the small-signal S21, where the two-stage chain compressed by 0.11 to
 0.14 dB, so the search balances the tone and leaves S21 that much under the target. That
 line is over its allotment at every corner, the offset line by up to 0.12 dB, and the sum at
@@ -926,113 +983,33 @@ P2) would centre it. The offset bench drives the detectors through the chip's ow
 reference port, so its line holds the tap and port ratio spread too (the balance spread
 alone is 0.042 dB sigma).
 
-Crossings
----------
+Operating range
+---------------
 
-The block benches were run once at six crossings of process, supply, temperature and
-passives that the locked corners miss, from ``make crossings`` (configuration
-``crossings/silgam_crossings.toml``, outside CI, extracted, nominal devices, and two
-mismatch samples for the offset bench, which is schematic). Each crossing also ran at
--20 C, 1.32 V and 1.08 V where an own row asks for it. The figures come from one
-``signoff sim`` run of the block benches and one of the offset bench at the six crossings
-on the drawn core, and the noise figures from a later run of the noise bench alone, after
-it was referred to a source at 290 K.
+``make crossings`` runs the stages, sweep, ends, drift and trim benches once at every point of
+the operating range: each process corner with its own passives (tt with typical, ss with wcs
+resistors, capacitors and HBTs, ff with bcs) at -20, 27 and 85 C and at 1.08, 1.2 and 1.32 V,
+and the passive crossings (tt devices with wcs resistors and bcs capacitors and the reverse
+at 1.2 V, ss devices with bcs passives at 1.08 V, ff devices with wcs passives at 1.32 V) at
+each temperature. ``crossings/make_crossings.py`` writes the configuration from
+``signoff/silgam.toml``, with every row held at every point on the nominal devices. The
+table gives each point's figures from GRID_RUN (stages 1 and 2 extracted, nominal devices).
+The point names give the process, the temperature and the supply (``ss_85_108`` is ss at
+85 C and 1.08 V).
 
-.. list-table::
-   :header-rows: 1
+GRID_TABLE
 
-   * - Crossing
-     - Trim, dB (code)
-     - Range, largest step, dB
-     - Least stage mu (at -20 C)
-     - NF, dB
-     - Settle, dB
-     - Tester, dB
-     - Offset, dB (3 sigma of 2 samples)
-   * - ss, 1.32 V, -20 C, wcs passives
-     - 14.21 (21)
-     - 5.71, 0.459
-     - 1.026
-     - 6.11
-     - 0.080
-     - 0.37
-     - 0.04 to 0.12
-   * - ff, 1.08 V, 85 C, bcs passives
-     - 13.55 (12)
-     - 7.21, 0.508
-     - 1.020 (1.016)
-     - 7.33
-     - 0.066
-     - 0.29
-     - -0.07 to 0.09
-   * - ss, 1.08 V, -20 C, bcs passives
-     - 11.75 (31)
-     - 6.43, 0.453
-     - 1.016
-     - 7.35
-     - 0.021
-     - 0.26
-     - 0.07 to 0.11
-   * - ff, 1.32 V, 85 C, wcs passives
-     - 13.76 (1); 14.81 (0) at -20 C
-     - 6.08, 0.529
-     - 1.023 (0.971)
-     - 6.16
-     - 0.063
-     - 0.40
-     - -0.05 to 0.03
-   * - tt, 1.2 V, 27 C, bcs res, wcs cap
-     - 13.55 (13)
-     - 6.66, 0.480
-     - 1.025 (1.022)
-     - 6.59
-     - 0.033
-     - 0.37
-     - 0.02 to 0.10
-   * - tt, 1.2 V, 27 C, wcs res, bcs cap
-     - 14.37 (19)
-     - 6.13, 0.486
-     - 1.020 (1.018)
-     - 6.72
-     - 0.070
-     - 0.33
-     - 0.00 to 0.04
-
-Every search took 11 cycles, the zero held (drift at most 0.009 dB), start-up stayed within
-0.26 %, S11 under -11.2 dB and the power under 24.2 mW. The crossings find these faults,
-which are not mended and stand in ``signoff/pending``:
-
-* Slow devices with fast passives at 1.08 V and -20 C end the search at code 31 with
-  11.75 dB, 0.75 dB under the window, because S21 at code 31 is 11.81 dB there. Their
-  noise figure is 7.35 dB.
-* Fast devices with slow passives at 1.32 V and 85 C have a first step of 0.529 dB. At
-  -20 C their search ends at code 0 with 14.81 dB (S21 at code 16 is 20.47 dB against the
-  own row's 17 dB, and the peak V_CE is 1.516 V), stage 1 alone has a mu of 0.971, and the
-  gain error at the decision is 0.190 dB. At 1.08 V their first step is 0.548 dB.
-* Fast devices with fast passives at 1.08 V and 85 C have a first step of 0.508 dB (the
-  own row dac_step_hot_low), and at -20 C a gain error at the decision of 0.225 dB.
-* Slow devices with slow passives at 1.32 V and -20 C have 5.71 dB of range (the own row
-  dac_range_cold_high), and so have slow devices with fast passives at 1.32 V (5.91 dB) and
-  typical devices with wcs resistors and bcs capacitors at 1.32 V (5.93 dB).
-* Typical devices with wcs resistors and bcs capacitors have a first step of 0.502 dB at
-  1.08 V, and typical devices with bcs resistors and wcs capacitors a gain error at the
-  decision of 0.116 dB at -20 C.
-
-Against the same run on the schematic before the layout, the drawn core needs 2 to 4 codes
-more wherever the search is not pinned, its range is 0.12 to 0.31 dB wider, and the
-tester's source match moves the balance about twice as much (0.26 to 0.40 dB against 0.13
-to 0.29 dB), which has not been traced to its cause. The blocks run took 72.6 CPU-minutes
-and the offset run 11.8.
+GRID_SUMMARY
 
 Layout
 ------
 
-Both gain stages and the bias DAC are drawn from the kit's PCells by short KLayout scripts
-(``layout/CELL.py``, ``make layout``), pass the kit's DRC and LVS, and are simulated in every
-bench from their capacitance extraction. The DAC's extraction is Magic's with the fingers of
-each MOS array joined again (``make pex``), because Magic writes each finger as its own
-device. The inductors, the detector pair, the comparator, the tap, the reference port and the
-DC blocks are not drawn, and Magic extracts no inductance.
+Stages 1 and 2 are drawn from the kit's PCells by short KLayout scripts (``layout/CELL.py``,
+``make layout``), pass the kit's DRC and LVS, and are simulated in every bench from their
+capacitance extraction with their emitter return beside them. Stage 3 and the bias DAC are
+not drawn yet and are simulated from their schematics. The inductors, the detector pair, the
+comparator, the tap, the reference port and the DC blocks are not drawn, and Magic extracts
+no inductance.
 
 .. list-table::
    :header-rows: 1
@@ -1040,37 +1017,35 @@ DC blocks are not drawn, and Magic extracts no inductance.
    * - Cell
      - Area (um2)
      - Extracted wiring
+     - Emitter return
      - Own row, tt / slow_cold / fast_hot
    * - stage1_core
-     - 20,602
-     - 237 fF
-     - stage mu 1.022 / 1.026 / 1.020
+     - 12,352
+     - 136 fF
+     - 0.32 pH, 0.49 ohm
+     - stage mu 1.022 / 1.026 / 1.019
    * - stage2_core
-     - 1,302
-     - 31 fF
+     - 1,719
+     - 35 fF
+     - 0.27 pH, 0.33 ohm
      - stage mu 1.056 / 1.064 / 1.048
-   * - bias_dac
-     - 157,809
-     - 8.7 pF
-     - least step 7.10 / 6.28 / 7.54 uA
 
 .. image:: layout_stage1_core.png
 
 .. image:: layout_stage2_core.png
 
-.. image:: layout_bias_dac.png
-
-Stage 1 is an RF row of four Nx=1 HBTs with their collector and base buses fed from the
-centre, a vss shield between the buses, the feedback capacitor between them, the mirror row
-above with the same centroid, and the two 73 um capacitors of the thermal lead on either side.
-Stage 2 has six Nx=1 HBTs abutted on their substrate rings, its collector bus on TopMetal1
-and the mirror pair below the array. The DAC places its unit sources in arrays with each
-source spread along its rows and a dummy at both ends of every row.
-
-The drawn wiring is heavier than the schematic's estimates (about 5 fF at each stage's base
-and 6 to 13 fF at its collector, against 2 and 3 fF), which costs each stage 0.3 to 0.4 dB
-of S21 at 60 GHz. Stage 1's base and collector inductors were retuned to 200 and 600 pH for
-it, and bit 0 of the DAC is drawn 4 % short, because the first step grew with the layout.
+Each RF emitter drops through its own via stack into Metal3 and Metal4 ribs that run to a
+rail under the array, and the ``vss`` pin covers that rail. The ribs, the rail and their
+vias are described once in ``layout/emitter_mesh.py``, which the layout scripts draw and
+``tools/emitter_return.py`` reads, so the return that every bench carries is the one drawn.
+The base buses run on Metal1 under the ribs. Stage 1 is an RF row of four Nx=1 HBTs with the
+mirror row above on the same centroid and the feedback capacitor between the collector and
+base buses. Its thermal lead is now the spread capacitance of a 52 kohm ``xrm`` on the
+mirror bases, with two 12 um capacitors holding the base feed to the bias pin at 60 GHz,
+which shrank the cell from 20,602 um2. The lead follows the capacitance on the mirror bases
+closely, so any redraw of that wiring needs the settle rows run again. Stage 2 has six Nx=1
+HBTs abutted on their substrate rings with the mirror pair below the array, and grew by 9.6 um
+for its longer ``xrm``.
 
 Planted faults
 --------------
@@ -1088,8 +1063,8 @@ make its row fail.
      - the via stack from stage 1's mirror collectors to the bias line left out
      - LVS of stage1_core
    * - ``tests/faults/dac_bit2_weight.patch``
-     - DAC bit 2 drawn with the weight of bit 1
-     - dac_monotonic of bias_dac
+     - DAC bit 2 of ``out1`` given the weight of bit 1 in the generator's bit table
+     - dac_monotonic of bias_dac (on the schematic until the DAC is drawn)
    * - ``tests/faults/tap_bottom_size.patch``
      - the tap's bottom capacitor drawn at the top capacitor's size, which moves the model's
        ``TARGET_DB`` to 8.0 / 8.3 / 7.8 dB
@@ -1104,28 +1079,27 @@ Curves
 .. figure:: gain_against_code.png
 
    S21 at 60 GHz against code before trim, at the three sign-off corners (sweep bench,
-   extracted). The gain at codes 0, 16 and 31 is 9.48, 14.33 and 15.90 dB at tt, 8.18, 12.94
-   and 14.45 dB at slow_cold, and 10.19, 15.30 and 16.98 dB at fast_hot.
+   stages 1 and 2 extracted). The gain at codes 0, 16 and 31 is 10.33, 15.18 and 18.51 dB at
+   tt, 9.21, 14.43 and 17.73 dB at slow_cold, and 10.93, 15.27 and 18.50 dB at fast_hot.
 
 .. figure:: sparameters_code16.png
 
-   S-parameters at code 16 at tt from 1 to 120 GHz (sweep bench, extracted). At 60 GHz S11
-   is -19.0 dB and S22 -19.0 dB, and the gain is within 3 dB of its peak from about 30 to
-   76 GHz.
+   S-parameters at code 16 at tt from 1 to 120 GHz (sweep bench, stages 1 and 2 extracted).
+   At 60 GHz S11 is -14.8 dB and S22 -27.3 dB.
 
 .. figure:: s21_band_code16.png
 
-   S21 at code 16 over the band at the three corners (sweep bench, extracted). The ripple
-   from 57 to 64 GHz is 0.16, 0.20 and 0.27 dB at tt, slow_cold and fast_hot. Over the band
-   S11 stays under -14.5, -12.2 and -18.1 dB and S22 under -13.0, -11.8 and -14.5 dB, and
-   S12 at 60 GHz is -35.7, -32.8 and -38.7 dB.
+   S21 at code 16 over the band at the three corners (sweep bench, stages 1 and 2
+   extracted). It is 14.85 / 15.10 dB at 57 / 64 GHz at tt, 14.36 / 13.99 dB at slow_cold and
+   14.80 / 15.52 dB at fast_hot, and S11 at 60 GHz is -14.8, -19.2 and -11.9 dB.
 
 .. figure:: noise_figure_code16.png
 
    Noise figure at code 16 from 50 to 70 GHz at the three corners, referred to a source at
-   290 K (``benches/noise_curve.sp``, extracted; the noise bench's own 60 GHz figure is the
-   same). It is 6.79, 6.60 and 6.43 dB at 57, 60 and 64 GHz at tt, 6.34, 6.18 and
-   6.04 dB at slow_cold, and 7.48, 7.27 and 7.06 dB at fast_hot.
+   290 K (``benches/noise_curve.sp``, stages 1 and 2 extracted; the noise bench's own 60 GHz
+   figure is the same). It is 8.82, 8.56 and 8.32 dB at 57, 60 and 64 GHz at tt, 8.20, 7.97
+   and 7.78 dB at slow_cold, and 9.76, 9.47 and 9.17 dB at fast_hot. Stage 1, the coded
+   stage, runs at 0.1 to 0.7 mA with a gain under 0 dB, so stage 2's noise adds fully.
 
 All four curves are drawn by ``make plots`` (``doc/plots.py``), which runs the sweep, noise
 and noise curve benches through ``doc/curves.toml``. The noise figure is an estimate from

@@ -4,12 +4,12 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the requirements
 and the plan and who worked concrete cases through it by hand. Nothing was simulated in
 either review. Each case that held is listed below with its severity, the fix (or the reason
-for none), the test or run that covers it and what that run gives now. The column "Figure
-now" is from the clean-clone run of ``.ci/run`` at commit a84122e, with both stages and the
-DAC simulated from their extraction (the offset bench is schematic), at tt, slow_cold and
-fast_hot in that order where three are given. The text below the tables gives the
-schematic figures of the runs made when each fault was mended, and the full table is in
-the README.
+for none), the test or run that covers it and what that run gave. The column "Figure now"
+of the first two reviews is from the clean-clone run of ``.ci/run`` at commit a84122e, on
+the two-stage design with both stages and the DAC simulated from their extraction (the
+offset bench is schematic), at tt, slow_cold and fast_hot in that order where three are
+given. The reviews of the drawn core and of the plan for the third stage, at the end, give
+the three-stage design's figures, and the README has its full table.
 
 Severity is *blocking* where a binding row would be missed and *degrading* where margin is
 lost.
@@ -230,7 +230,7 @@ Review of the drawn core
 
 The drawn core, its benches and the datasheet were read once more, and the sweep bench was
 run at 21 points of the operating range. The faults below were mended in the three-stage
-design. Each line gives the run that shows it and its figure now (COMMIT_RUN).
+design. Each line gives the run that shows it and its figure now (the clean-clone run of ``.ci/run`` at commit 729f1e3, stages 1 and 2 extracted, unless a line says otherwise).
 
 E1, emitter return
 ~~~~~~~~~~~~~~~~~~
@@ -277,8 +277,8 @@ and of stage 2 alone from 8.04 / 9.08 to 8.47 / 9.31 dB (tt, schematic). A 1 koh
 gave 0.4 dB more but took stage 1's mu to 0.995 at fast devices and -20 C, and the opened
 bases made the passive crossings unstable until the base damping was rebuilt (stage 1 an
 in-band pair ahead of the below-band one, stage 2 a shunt rppd behind 700 pH), after which
-every point of the operating range holds mu above 1.015 for each stage (stages bench at
-every point, ``make crossings``). The thermal lead moved from the 16 pF bypass of ``xrl``,
+every point of the operating range holds mu above 1.015 for stages 1 and 2 and above 1.003
+for stage 3 (stages bench at every point, ``make crossings``). The thermal lead moved from the 16 pF bypass of ``xrl``,
 which the base network's charge undid, to the spread capacitance of a 52 kohm ``xrm``.
 Settle is 0.0045 to 0.010 dB at the locked corners and 0.0098 dB at fast devices and
 -20 C (own rows settle and settle_cold_fast, trim bench), against 0.146 and 0.186 dB with
@@ -325,5 +325,5 @@ A code set at one temperature left the window at another (*degrading*): the two-
 trimmed at tt and 27 C moved from 14.95 to 13.15 dB between -20 and 85 C. The own row
 ``drift_held_code`` finds the code that the search would set at 27 C and reads S21 there at
 -20 and 85 C (``benches/drift.sp``). It gives 0.38 / 0.11 / 0.34 dB at tt / slow_cold /
-fast_hot against 1 dB, and at most 0.78 dB over the process corners with their own passives
-(``make crossings``).
+fast_hot against 1 dB, and at most 0.52 dB over the process corners with their own passives,
+with typical devices at 1.32 V (own row drift_held_code_high, and ``make crossings``).

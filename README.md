@@ -48,84 +48,94 @@ ref_in --[50 ohm rppd, pad tuned]----------------|--------------------------->  
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` at commit a84122e, and the
-datasheet (`doc/datasheet.rst`) gives the same table with the crossings, the model, the
-trim logic and the curves. Both gain stages and the bias DAC are simulated from their
-capacitance extraction and every other block from its schematic (tt: 1.2 V, 27 C;
-slow_cold: 1.08 V, -20 C; fast_hot: 1.32 V, 85 C). Where a row asks for mismatch, the figure
-is the range of the samples or the mean plus or minus 3 sigma, as the row states. The rows
-marked *own* are the project's own rows in `signoff/silgam.toml`, and *stretch* rows gate
-nothing. Sign-off's own table calls every netlist of this configuration "schematic", but each
-run's `cells.spice` holds the extracted stages and DAC.
+Every figure below is from the clean-clone run of `.ci/run` at commit 729f1e3, and the
+datasheet (`doc/datasheet.rst`) gives the same table with the operating range, the model,
+the trim logic and the curves. Stages 1 and 2 are simulated from their capacitance
+extraction with their emitter returns, and stage 3, the DAC and every other block from their
+schematics (tt: 1.2 V, 27 C; slow_cold: 1.08 V, -20 C; fast_hot: 1.32 V, 85 C). Where a row
+asks for mismatch, the figure is the range of the samples or the mean plus or minus 3 sigma,
+as the row states. The rows marked *own* are the project's own rows in `signoff/silgam.toml`,
+and *stretch* rows gate nothing. Sign-off's own table calls every netlist of this
+configuration "schematic", but each run's `cells.spice` holds the extracted stages 1 and 2.
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot | Bench, view | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical |  | 12.5 to 15.5 dB | 14.02 |  |  | trim, extracted | met |
-| function |  | 12.5 to 15.5 dB | 14.02 | 14.21 | 13.60 | trim, extracted | met |
-| s21_trimmed | 5 samples | 12.5 to 15.5 dB | 13.95 to 14.14 | 14.07 to 14.34 | 13.47 to 13.76 | trim, extracted | met |
+| function_typical |  | 12.5 to 15.5 dB | 14.05 |  |  | trim, extracted | met |
+| function |  | 12.5 to 15.5 dB | 14.05 | 14.12 | 13.82 | trim, extracted | met |
+| s21_trimmed | 5 samples | 12.5 to 15.5 dB | 13.20 to 13.46 | 13.66 to 14.11 | 12.90 to 13.15 | trim, extracted | met |
 | search_cycles | 5 samples | at most 16 cycles | 11 | 11 | 11 | trim, extracted | met |
-| stability_k |  | at least 1 | 3.75 | 3.52 | 3.85 | sweep, extracted | met |
-| stability_mu |  | at least 1 | 1.022 | 1.022 | 1.022 | sweep, extracted | met |
-| s11 |  | at most -7 dB | -14.61 | -10.96 | -15.60 | trim, extracted | met |
-| dac_range |  | at least 6 dB | 6.42 | 6.27 | 6.79 | sweep, extracted | met |
-| dac_step |  | at most 0.5 dB | 0.484 | 0.488 | 0.494 | sweep, extracted | met |
-| dac_monotonic |  | at least 0 dB | 0.064 | 0.063 | 0.064 | sweep, extracted | met |
-| power |  | at most 32 mW | 20.31 |  |  | trim, extracted | met |
-| vce_peak | vdd 1.32 | at most 1.55 V | 1.387 | 1.384 | 1.386 | trim, extracted | met |
-| model_agreement |  | at most 1 dB | 0.068 | 0.088 | 0.079 | model, model and extracted | met |
-| stage1_stability |  | at least 1 | 1.022 | 1.026 | 1.020 | stages, extracted | met |
+| stability_k |  | at least 1 | 13.00 | 11.96 | 14.29 | sweep, extracted | met |
+| stability_mu |  | at least 1 | 1.015 | 1.015 | 1.015 | sweep, extracted | met |
+| s11 |  | at most -7 dB | -10.87 | -13.65 | -9.19 | trim, extracted | met |
+| dac_range |  | at least 6 dB | 8.18 | 8.52 | 7.57 | sweep, extracted | met |
+| dac_step |  | at most 0.5 dB | 0.332 | 0.363 | 0.294 | sweep, extracted | met |
+| dac_monotonic |  | at least 0 dB | 0.187 | 0.174 | 0.189 | sweep, extracted | met |
+| power |  | at most 32 mW | 22.49 |  |  | trim, extracted | met |
+| vce_peak | vdd 1.32 | at most 1.55 V | 1.357 | 1.368 | 1.335 | trim, extracted | met |
+| model_agreement |  | at most 1 dB | 0.061 | 0.090 | 0.128 | model, model and extracted | met |
+| stage1_stability |  | at least 1 | 1.022 | 1.026 | 1.019 | stages, extracted | met |
 | stage2_stability |  | at least 1 | 1.056 | 1.064 | 1.048 | stages, extracted | met |
-| startup |  | at most 2 % | 0.060 | 0.064 | 0.121 | startup, extracted | met |
-| stage1_gmax (stretch) |  | at most 3 dB | 13.99 | 12.85 | 15.28 | stages, extracted | missed, pending |
-| stage2_gmax (stretch) |  | at most 3 dB | 13.51 | 12.57 | 14.62 | stages, extracted | missed, pending |
-| noise_figure (stretch) |  | at most 7 dB | 6.60 | 6.18 | 7.27 | noise, extracted | missed, pending |
-| logic_bench | Icarus and Verilator, no transistor corner | at most 0 failures | 0 |  |  | logic, model and RTL | met |
-| logic_reset | Icarus and Verilator, no transistor corner | at most 0 outputs | 0 |  |  | logic, model and RTL | met |
-| flow_setup | slow and fast Liberty, 5 % derate | at least 0 ns | 0.453 |  |  | flow, routed logic | met |
-| flow_hold | slow and fast Liberty, 5 % derate | at least 0 ns | 0.122 |  |  | flow, routed logic | met |
-| flow_route | slow and fast Liberty, 5 % derate | at most 0 violations | 0 |  |  | flow, routed logic | met |
-| function_cold_fast (own) | temp -20 | 12.5 to 15.5 dB |  |  | 13.47 | trim, extracted | met |
-| vce_peak_cold_fast (own) | temp -20 | at most 1.55 V |  |  | 1.460 | trim, extracted | met |
-| function_hot_slow (own) | temp 85; 5 samples | 12.5 to 15.5 dB |  | 12.21 to 12.30 |  | trim, extracted | missed, pending |
-| stability_k_cold_fast (own) | temp -20 | at least 1 |  |  | 2.96 | sweep, extracted | met |
-| stability_mu_cold_fast (own) | temp -20 | at least 1 |  |  | 1.022 | sweep, extracted | met |
-| dac_range_cold_high (own) | vdd 1.32 | at least 6 dB |  | 5.71 |  | sweep, extracted | missed, pending |
-| dac_step_hot_low (own) | vdd 1.08 | at most 0.5 dB |  |  | 0.508 | sweep, extracted | missed, pending |
+| startup |  | at most 2 % | 0.0003 | 0.0021 | 0.0003 | startup, extracted | met |
+| stage1_gmax (stretch) |  | at most 3 dB | 14.41 | 13.60 | 15.39 | stages, extracted | stretch, missed |
+| stage2_gmax (stretch) |  | at most 3 dB | 13.59 | 12.78 | 14.59 | stages, extracted | stretch, missed |
+| noise_figure (stretch) |  | at most 7 dB | 8.56 | 7.97 | 9.47 | noise, extracted | stretch, missed |
+| logic_bench |  | at most 0 failures | 0.000 |  |  | logic, model and RTL | met |
+| logic_reset |  | at most 0 outputs | 0.000 |  |  | logic, model and RTL | met |
+| flow_setup |  | at least 0 ns | 0.453 |  |  | flow, routed logic | met |
+| flow_hold |  | at least 0 ns | 0.122 |  |  | flow, routed logic | met |
+| flow_route |  | at most 0 violations | 0.000 |  |  | flow, routed logic | met |
+| function_cold_fast (own) | temp -20 | 12.5 to 15.5 dB |  |  | 13.49 | trim, extracted | met |
+| vce_peak_cold_fast (own) | temp -20 | at most 1.55 V |  |  | 1.424 | trim, extracted | met |
+| function_hot_slow (own) | temp 85; 5 samples | 12.5 to 15.5 dB |  | 13.95 to 14.36 |  | trim, extracted | met |
+| stability_k_cold_fast (own) | temp -20 | at least 1 |  |  | 9.71 | sweep, extracted | met |
+| stability_mu_cold_fast (own) | temp -20 | at least 1 |  |  | 1.015 | sweep, extracted | met |
+| dac_range_hot_slow (own) | temp 85 | at least 6 dB |  | 6.19 |  | sweep, extracted | met |
+| dac_step_cold_high (own) | vdd 1.32 | at most 0.5 dB |  | 0.374 |  | sweep, extracted | met |
 | stage1_stability_cold_fast (own) | temp -20 | at least 1 |  |  | 1.016 | stages, extracted | met |
 | stage2_stability_cold_fast (own) | temp -20 | at least 1 |  |  | 1.036 | stages, extracted | met |
-| code0_gain (own) | 10 samples, mean plus 3 sigma | at most 13 dB | 10.21 | 8.87 | 11.01 | ends, extracted | met |
-| code31_gain (own) | 10 samples, mean less 3 sigma | at least 15 dB | 15.68 | 14.23 | 16.76 | ends, extracted | missed, pending |
-| code31_gain_hot_slow (own) | temp 85; 10 samples, mean less 3 sigma | at least 15 dB |  | 12.12 |  | ends, extracted | missed, pending |
-| code16_gain_cold_fast (own) | temp -20 | at most 17 dB |  |  | 17.17 | ends, extracted | missed, pending |
-| offset (own) | 10 samples, mean -/+ 3 sigma | -0.2 to 0.2 dB | -0.256 / 0.262 | -0.214 / 0.280 | -0.320 / 0.244 | offset, schematic | missed, pending |
-| hold_drift (own) | 10 samples, mean plus 3 sigma | at most 0.05 dB | 0.006 | 0.005 | 0.007 | offset, schematic | met |
-| settle_cold_fast (own) | temp -20 | at most 0.1 dB |  |  | 0.244 | trim, extracted | missed, pending |
-| settle (own) |  | at most 0.1 dB | 0.022 | 0.054 | 0.064 | trim, extracted | met |
-| tester_sensitivity (own) |  | at most 0.4 dB | 0.323 | 0.367 | 0.281 | tester, extracted | met |
-| balance_gain (own) |  | 13.66 to 14.34 dB | 14.02 | 14.30 | 13.71 | model, model and extracted | met |
-| balance_spread (own) | 30 samples, sigma | at most 0.083 dB | 0.054 | 0.055 | 0.054 | balance, schematic | met |
+| s21_trimmed_cold_fast (own) | temp -20 | 12.5 to 15.5 dB |  |  | 11.95 | trim, extracted | missed, pending |
+| s11_cold_fast (own) | temp -20 | at most -7 dB |  |  | -8.28 | trim, extracted | met |
+| stage3_stability_cold_fast (own) | temp -20 | at least 1 |  |  | 1.003 | stages, extracted | met |
+| drift_held_code_high (own) | vdd 1.32 | at most 1 dB | 0.520 |  |  | drift, extracted | met |
+| stage3_stability (own) |  | at least 1 | 1.005 | 1.006 | 1.004 | stages, extracted | met |
+| drift_held_code (own) |  | at most 1 dB | 0.386 | 0.103 | 0.351 | drift, extracted | met |
+| code0_gain (own) | 10 samples, mean plus 3 sigma | at most 13 dB | 11.75 | 10.50 | 12.46 | ends, extracted | met |
+| code31_gain (own) | 10 samples, mean less 3 sigma | at least 15 dB | 17.61 | 16.95 | 17.45 | ends, extracted | met |
+| code0_gain_hot_high (own) | temp 85; vdd 1.32; 10 samples, mean plus 3 sigma | at most 13 dB | 12.43 |  |  | ends, extracted | met |
+| code31_gain_hot_slow (own) | temp 85; 10 samples, mean less 3 sigma | at least 15 dB |  | 15.63 |  | ends, extracted | met |
+| code16_gain_cold_fast (own) | temp -20 | at most 17 dB |  |  | 15.25 | ends, extracted | met |
+| offset (own) | 10 samples, mean -/+ 3 sigma | -0.2 to 0.2 dB | -0.259 / 0.250 | -0.229 / 0.265 | -0.323 / 0.240 | offset, schematic | missed, pending |
+| hold_drift (own) | 10 samples, mean plus 3 sigma | at most 0.05 dB | 0.0065 | 0.0053 | 0.0070 | offset, schematic | met |
+| settle_cold_fast (own) | temp -20 | at most 0.1 dB |  |  | 0.010 | trim, extracted | met |
+| settle (own) |  | at most 0.1 dB | 0.0034 | 0.0064 | 0.0087 | trim, extracted | met |
+| tester_sensitivity (own) |  | at most 0.4 dB | 0.239 | 0.253 | 0.336 | tester, extracted | met |
+| balance_gain (own) |  | 13.66 to 14.34 dB | 14.03 | 14.30 | 13.72 | model, model and extracted | met |
+| balance_spread (own) | 30 samples, sigma | at most 0.083 dB | 0.042 | 0.042 | 0.042 | balance, schematic | met |
 
-The drawn cells have their own configurations of kind analog, each with one locked row on
-the cell alone, simulated from its extraction in the same run. All three pass DRC, LVS and
-their rows (SIGNOFF PASS).
+The drawn stages have their own configurations of kind analog, each with one locked row on
+the cell alone, simulated from its extraction in the same run, and both pass DRC, LVS and
+their rows (SIGNOFF PASS). The DAC's configuration runs its row on the schematic and stands
+open until the DAC is drawn, and stage 3 has no configuration until it is drawn.
 
 | Cell | Area | Wiring | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| stage1_core | 20,602 um2 | 237 fF | stage1_stability (stage alone, mu, codes 0 and 31) | 1.022 | 1.026 | 1.020 |
-| stage2_core | 1,302 um2 | 31 fF | stage2_stability (stage alone, mu, codes 0 and 31) | 1.056 | 1.064 | 1.048 |
-| bias_dac | 157,809 um2 | 8.7 pF | dac_monotonic (least step of either output, uA) | 7.10 | 6.28 | 7.54 |
+| stage1_core | 12,352 um2 | 136 fF | stage1_stability (stage alone, mu, codes 0 and 31) | 1.022 | 1.026 | 1.019 |
+| stage2_core | 1,719 um2 | 35 fF | stage2_stability (stage alone, mu, codes 0 and 31) | 1.056 | 1.064 | 1.048 |
+| bias_dac | not drawn | | dac_monotonic (least step of out1, uA), on the schematic, open | 2.51 | 2.47 | 2.52 |
 
-The trimmed code is 15 at tt, 29 at slow_cold and 9 at fast_hot, and each of the 27 trim
-runs took 126 to 164 CPU-seconds (the bench prints its own ngspice CPU time), against a
-budget of 3 minutes. The routed trim logic has 103 cells on 1600 um2. All four planted faults
-(a missing mirror via, a DAC bit weight, the tap's bottom capacitor and a late bit clear in
-the logic) are caught by their rows. The model-level trim yield, the crossings of process,
-supply, temperature and passives, and the curves are in the datasheet.
+The trimmed code is 10 at tt, 14 at slow_cold and 8 at fast_hot, with S21 of 13.49, 13.87 and
+13.19 dB and a DC power of 22.5, 17.5 and 28.6 mW. Each of the 27 trim runs took 102 to
+160 CPU-seconds (the bench prints its own ngspice CPU time), against a budget of 3 minutes.
+The routed trim logic has 103 cells on 1600 um2. All four planted faults (a missing mirror
+via, a DAC bit weight, the tap's bottom capacitor and a late bit clear in the logic) are
+caught by their rows. The table of each stage's gain against its current, the model-level
+trim yield, the operating range and the curves are in the datasheet.
 
-`.ci/run` in a clean clone, with an empty HOME, ended with SIGNOFF OPEN for silgam (every
-failure on the pending list) and SIGNOFF PASS for the three drawn cells, in 16.0 minutes on
-8 cores, and its user time, which holds every `signoff run`, was 110.8 CPU-minutes (plus
-1.3 of system time) against a budget of 120.
+`.ci/run` in a clean clone, with an empty HOME, ended with SIGNOFF OPEN for silgam and
+bias_dac (every failure on the pending list) and SIGNOFF PASS for the two drawn stages, in
+18.6 minutes on 8 cores while another simulation job shared the machine, and its user time,
+which holds every `signoff run`, was 91.3 CPU-minutes (plus 1.5 of system time) against a
+budget of 120.
 
 ## Sign-off
 
