@@ -2,6 +2,10 @@ silgam each stage alone between 50 ohm and each bare core, at codes 0 and 31
 .include top/rf_chain.sp
 
 .param b=0 drive_b=1 drive_c=0
+
+* a 1 tohm shunt on every node gives the dac's diode nodes a dc path, because the operating
+* point otherwise started from a singular matrix with typical devices at 85 c and 1.32 v
+.options rshunt=1e12
 vsupply vdd 0 {vdd}
 vground vss 0 0
 iref iref 0 50u
