@@ -712,7 +712,9 @@ Operating point lost at the DAC's diode HBTs
    slow devices and 85 C (sweep and ends benches at four points of ``make crossings``).
    Self-heating is back on, and ``benches/chip_sp.sp`` now puts 1 Tohm from every node to
    ground, as the trim and model benches already did, after which the sweep and ends benches
-   pass at all 39 points.
+   pass at all 39 points. The stages bench then lost its operating point with typical
+   devices at 85 C and 1.32 V, from a singular matrix at stage 2's bare core and the DAC's
+   diode HBTs, and takes the same 1 Tohm shunt.
 
 Balance moved by the pads after the new matches
    With stage 1's new base damping and stage 3 at the output, 20 fF more pad at ``rf_in``
