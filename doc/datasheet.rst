@@ -362,7 +362,7 @@ Performance
 
 Every row of the specification and every own row of the project (marked *own*) is listed
 below with its figure at each sign-off corner, from the clean-clone run of ``.ci/run`` at
-commit 729f1e3 (``signoff run signoff/silgam.toml``). Rows with an ``at`` condition run at
+commit 000eaa2 (``signoff run signoff/silgam.toml``). Rows with an ``at`` condition run at
 their corner with that supply or temperature. Where a row asks for mismatch samples, the
 figure is the range of the samples, or the mean plus or minus 3 sigma as the condition
 says. *Stretch* rows gate nothing. Every missed row stands in ``signoff/pending`` with its
@@ -792,7 +792,7 @@ and 2.
 
 At the trimmed code the search ends on code 10 at tt, 14 at slow_cold and 8 at fast_hot,
 where S21 is 13.49, 13.87 and 13.19 dB, and the DC power is 22.5, 17.5 and 28.6 mW. Every
-one of the 27 trim runs took 102 to 160 CPU-s of ngspice, against the plan's 3 minutes. The
+one of the 27 trim runs took 95 to 159 CPU-s of ngspice, against the plan's 3 minutes. The
 drawn stages' own configurations pass DRC, LVS and their own rows in the same run (SIGNOFF
 PASS), the DAC's row is open on the schematic until it is drawn, and silgam ends SIGNOFF
 OPEN with every failure on the pending list.
@@ -867,7 +867,7 @@ not use (the other 27 codes at the corner's temperature, and codes 2, 7, 15 and 
      - 43
      - 43
 
-The figures are from the model bench in the clean-clone run of ``.ci/run`` at commit 729f1e3.
+The figures are from the model bench in the clean-clone run of ``.ci/run`` at commit 000eaa2.
 
 One slope and curvature for every code leave 0.23 to 0.36 dB between the model and the chain
 over the band (``band_error_db``). Only 60 GHz is judged.
@@ -972,7 +972,7 @@ at 3 sigma, stay inside 1.5 dB of 14 dB.
      - 1.27 / 1.25 / 1.72
      -
 
-The figures are from the clean-clone run of ``.ci/run`` at commit 729f1e3. The third stage makes the tone gain at -20 dBm 0.24 to
+The figures are from the clean-clone run of ``.ci/run`` at commit 000eaa2. The third stage makes the tone gain at -20 dBm 0.24 to
 0.62 dB larger than the small-signal S21, where the two-stage chain compressed by 0.11 to
 0.14 dB, so the search balances the tone and leaves S21 that much under the target. That
 line is over its allotment at every corner, the offset line by up to 0.12 dB, and the sum at

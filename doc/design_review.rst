@@ -230,7 +230,7 @@ Review of the drawn core
 
 The drawn core, its benches and the datasheet were read once more, and the sweep bench was
 run at 21 points of the operating range. The faults below were mended in the three-stage
-design. Each line gives the run that shows it and its figure now (the clean-clone run of ``.ci/run`` at commit 729f1e3, stages 1 and 2 extracted, unless a line says otherwise).
+design. Each line gives the run that shows it and its figure now (the clean-clone run of ``.ci/run`` at commit 000eaa2, stages 1 and 2 extracted, unless a line says otherwise).
 
 E1, emitter return
 ~~~~~~~~~~~~~~~~~~

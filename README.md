@@ -48,7 +48,7 @@ ref_in --[50 ohm rppd, pad tuned]----------------|--------------------------->  
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` at commit 729f1e3, and the
+Every figure below is from the clean-clone run of `.ci/run` at commit 000eaa2, and the
 datasheet (`doc/datasheet.rst`) gives the same table with the operating range, the model,
 the trim logic and the curves. Stages 1 and 2 are simulated from their capacitance
 extraction with their emitter returns, and stage 3, the DAC and every other block from their
@@ -124,8 +124,8 @@ open until the DAC is drawn, and stage 3 has no configuration until it is drawn.
 | bias_dac | not drawn | | dac_monotonic (least step of out1, uA), on the schematic, open | 2.51 | 2.47 | 2.52 |
 
 The trimmed code is 10 at tt, 14 at slow_cold and 8 at fast_hot, with S21 of 13.49, 13.87 and
-13.19 dB and a DC power of 22.5, 17.5 and 28.6 mW. Each of the 27 trim runs took 102 to
-160 CPU-seconds (the bench prints its own ngspice CPU time), against a budget of 3 minutes.
+13.19 dB and a DC power of 22.5, 17.5 and 28.6 mW. Each of the 27 trim runs took 95 to
+159 CPU-seconds (the bench prints its own ngspice CPU time), against a budget of 3 minutes.
 The routed trim logic has 103 cells on 1600 um2. All four planted faults (a missing mirror
 via, a DAC bit weight, the tap's bottom capacitor and a late bit clear in the logic) are
 caught by their rows. The table of each stage's gain against its current, the model-level
@@ -133,9 +133,8 @@ trim yield, the operating range and the curves are in the datasheet.
 
 `.ci/run` in a clean clone, with an empty HOME, ended with SIGNOFF OPEN for silgam and
 bias_dac (every failure on the pending list) and SIGNOFF PASS for the two drawn stages, in
-18.6 minutes on 8 cores while another simulation job shared the machine, and its user time,
-which holds every `signoff run`, was 91.3 CPU-minutes (plus 1.5 of system time) against a
-budget of 120.
+12.8 minutes on 8 cores, and its user time, which holds every `signoff run`, was
+89.7 CPU-minutes (plus 1.3 of system time) against a budget of 120.
 
 ## Sign-off
 
