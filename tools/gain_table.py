@@ -292,6 +292,12 @@ def chain_gains(entry, law):
     return 20 * np.log10(np.abs(1 / total[:, 1, 1]))
 
 
+def stage_current_ma(entry, stage, bias_ua):
+    """A stage's supply current at a bias-pin current, interpolated on log current."""
+    stage_entry = entry[f"stage{stage}"]
+    return np.interp(np.log(bias_ua), np.log(stage_entry["bias_ua"]), stage_entry["supply_a"]) * 1e3
+
+
 def judge(table, law, points):
     """Gains at every code at each point, and the figures that the law is held to."""
     gains = {point: chain_gains(table[point_key(point)], law) for point in points}
@@ -308,21 +314,19 @@ def judge(table, law, points):
     if TYPICAL in gains:
         entry = table[point_key(TYPICAL)]
         for stage, current in zip(STAGES, output_currents(law, entry["lines"], np.array([31]))):
-            stage_entry = entry[f"stage{stage}"]
-            stage_current += np.interp(np.log(current[0]), np.log(stage_entry["bias_ua"]),
-                                       stage_entry["supply_a"]) * 1e3
-    out2 = min(output_currents(law, table[point_key(point)]["lines"])[1].min() for point in points)
-    stage1 = min(np.interp(np.log(output_currents(law, table[point_key(point)]["lines"], np.array([0]))[0][0]),
-                           np.log(table[point_key(point)]["stage1"]["bias_ua"]),
-                           table[point_key(point)]["stage1"]["supply_a"]) * 1e3 for point in points)
-    stage3 = min(np.interp(np.log(output_currents(law, table[point_key(point)]["lines"], np.array([0]))[2][0]),
-                           np.log(table[point_key(point)]["stage3"]["bias_ua"]),
-                           table[point_key(point)]["stage3"]["supply_a"]) * 1e3 for point in points)
+            stage_current += stage_current_ma(entry, stage, current[0])
+    out2, stage1, stage3 = [], [], []
+    for point in points:
+        entry = table[point_key(point)]
+        currents = output_currents(law, entry["lines"])
+        out2.append(currents[1].min())
+        stage1.append(stage_current_ma(entry, 1, currents[0][0]))
+        stage3.append(stage_current_ma(entry, 3, currents[2][0]))
     figures = {
-        "stage1_min_ma": stage1,
-        "stage3_min_ma": stage3,
+        "stage1_min_ma": min(stage1),
+        "stage3_min_ma": min(stage3),
         "stage_current_max_ma": stage_current,
-        "out2_min_ua": out2,
+        "out2_min_ua": min(out2),
         "code0_max_db": max(values[0] for values in gains.values()),
         "code31_min_db": min(values[-1] for values in gains.values()),
         "step_max_db": max(step.max() for step in steps.values()),
