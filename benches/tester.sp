@@ -109,6 +109,55 @@ if vecmax(pad) gt worst
   let worst = vecmax(pad)
 end
 
+* load at rf_out, |gamma| at eight phases, first 0.15 as the sources are allowed and then
+* 0.01, the procedure's bound; the tap reads the voltage at rf_out, so the balance moves by
+* about 20 log|1 + gamma|, and a rise of the ratio ends the search at a lower gain
+let load_gamma = vector(2)
+let load_gamma[0] = 0.15
+let load_gamma[1] = 0.01
+let rise = vector(2)*0
+let fall = vector(2)*0
+foreach case 0 1
+  let magnitude = load_gamma[$case]
+  foreach phase 0 45 90 135 180 225 270 315
+    let angle = $phase*pi/180
+    let den = 1 + magnitude^2 - 2*magnitude*cos(angle)
+    let value = 50*(1 - magnitude^2)/den
+    alter rload = $&value
+    let xload = 100*magnitude*sin(angle)/den
+    let value = 1e-15 + (xload gt 1e-6)*xload/omega
+    alter lload = $&value
+    let value = 1e-9
+    if xload lt -1e-6
+      let value = -1/(omega*xload)
+    end
+    alter cload = $&value
+    ac lin 1 60e9 60e9
+    let ratio = db(mag(v(xchip.tap))/mag(v(xchip.ref_tap)))
+    set result = "$&ratio"
+    setplot const
+    let shift = $result - nominal
+    if shift gt rise[$case]
+      let rise[$case] = shift
+    end
+    if shift lt fall[$case]
+      let fall[$case] = shift
+    end
+  end
+end
+alter rload = 50
+alter lload = 1e-15
+alter cload = 1e-9
+let value = rise[0]
+echo "load_rise_db = $&value"
+let value = fall[0]
+echo "load_fall_db = $&value"
+let value = rise[1]
+if -fall[1] gt value
+  let value = -fall[1]
+end
+echo "load_bound_db = $&value"
+
 echo "ratio_shift_db = $&worst"
 .endc
 .end

@@ -10,8 +10,8 @@ iref iref 0 50u
 rref_source iref 0 1meg
 
 * one tone split to both ports
-* each source impedance is a resistor, an inductor and a capacitor in series, and the
-* inductor and capacitor are made negligible where the source is real
+* each source impedance, and the load at rf_out, is a resistor, an inductor and a capacitor
+* in series, and the inductor and capacitor are made negligible where the impedance is real
 vtone_in tone_in 0 dc 0 ac 1
 rs_in tone_in source_in_l 50
 ls_in source_in_l source_in_c 1e-15
@@ -20,7 +20,9 @@ vtone_ref tone_ref 0 dc 0 ac 1
 rs_ref tone_ref source_ref_l 50
 ls_ref source_ref_l source_ref_c 1e-15
 cs_ref source_ref_c ref_in 1e-9
-rload rf_out 0 50
+rload rf_out load_l 50
+lload load_l load_c 1e-15
+cload load_c 0 1e-9
 
 * probe pads
 cpad_in rf_in 0 20f
