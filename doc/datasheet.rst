@@ -37,6 +37,8 @@ Operating conditions
      - 250 MHz
    * - Test tone at ``rf_in`` and ``ref_in``
      - -20 dBm at 60 GHz, each through 50 ohm from one splitter
+   * - Load at ``rf_out`` during the trim
+     - 50 ohm with a reflection of at most 0.01 at 60 GHz
    * - Band of use
      - 57 to 64 GHz
 
@@ -218,9 +220,10 @@ devices with bcs resistors or fast devices with wcs resistors are not (Operating
 Trim procedure
 --------------
 
-The tester runs these steps at the temperature and supply of use. The times in brackets are
-those of the closed-loop ``trim`` bench, which runs the same sequence on the whole chip with
-the logic in co-simulation.
+The supply must stay at the value used for the trim. A fast part trimmed at 1.2 V falls
+under 12.5 dB at 1.08 V. The tester runs these steps at the temperature and supply of use.
+The times in brackets are those of the closed-loop ``trim`` bench, which runs the same
+sequence on the whole chip with the logic in co-simulation.
 
 #. Apply ``vdd`` and the 50 uA reference current with ``rst_n`` low and both tone outputs
    off, and wait at least 1 us for the bias to start. The ``startup`` bench holds the stage
@@ -232,7 +235,9 @@ the logic in co-simulation.
 #. Wait until ``zero`` is low (50 ns).
 #. Apply the -20 dBm 60 GHz tone to ``rf_in`` and ``ref_in`` together, each through 50 ohm
    with a source reflection of at most 0.15 and at most 20 fF more probe pad than the
-   20 fF that the benches use at each port (51 ns).
+   20 fF that the benches use at each port, and with ``rf_out`` into 50 ohm with a
+   reflection of at most 0.01, for example through an attenuator at the output probe whose
+   own reflection counts against that bound (51 ns).
 #. Raise ``start`` at least 1 ns after the tone and at least 1 ns before a rising edge, and
    keep it high (52 ns). The search starts at the next rising edge (54 ns), tries each bit
    MSB first for two clock cycles, and ``done`` rises on the tenth rising edge after that
@@ -362,7 +367,8 @@ Performance
 
 Every row of the specification and every own row of the project (marked *own*) is listed
 below with its figure at each sign-off corner, from the clean-clone run of ``.ci/run`` at
-commit 000eaa2 (``signoff run signoff/silgam.toml``). Rows with an ``at`` condition run at
+commit 000eaa2 (``signoff run signoff/silgam.toml``), and tester_load's from the run at
+commit c84cf1e. Rows with an ``at`` condition run at
 their corner with that supply or temperature. Where a row asks for mismatch samples, the
 figure is the range of the samples, or the mean plus or minus 3 sigma as the condition
 says. *Stretch* rows gate nothing. Every missed row stands in ``signoff/pending`` with its
@@ -773,6 +779,14 @@ and 2.
      - 0.336
      - tester, extracted
      - met
+   * - tester_load (own)
+     - 
+     - at most 0.1 dB
+     - 0.090
+     - 0.088
+     - 0.092
+     - tester, extracted
+     - met
    * - balance_gain (own)
      - 
      - 13.66 to 14.34 dB
@@ -920,7 +934,8 @@ The model has no large-signal term, while the trim bench balances the tone gain,
    Gain at the trimmed code against frequency at the corner's temperature, and against
    temperature at 60 GHz, from ``make model-curves`` (model). A code trimmed at 27 C moves by
    0.11 to 0.38 dB over -20 to 85 C at the locked corners (own row drift_held_code, drift
-   bench), so a part trimmed at the tester's temperature stays in the window where it is used.
+   bench), so a part trimmed at the tester's temperature stays in the window where it is used,
+   at the supply at which it was trimmed.
 
 Trim budget
 -----------
@@ -961,6 +976,11 @@ at 3 sigma, stay inside 1.5 dB of 14 dB.
      - 0.4
      - 0.24 / 0.25 / 0.34
      - tester (tester_sensitivity)
+   * - Tester's load at ``rf_out`` (0.01)
+     - systematic
+     - 0.1
+     - 0.090 / 0.088 / 0.092
+     - tester (tester_load)
    * - Detectors, tap ratio and comparator after the zero, 3 sigma
      - random
      - 0.2
@@ -968,20 +988,29 @@ at 3 sigma, stay inside 1.5 dB of 14 dB.
      - offset (offset)
    * - Sum
      -
-     - 1.39
-     - 1.27 / 1.25 / 1.72
+     - 1.49
+     - 1.36 / 1.34 / 1.81
      -
 
-The figures are from the clean-clone run of ``.ci/run`` at commit 000eaa2. The third stage makes the tone gain at -20 dBm 0.24 to
-0.62 dB larger than the small-signal S21, where the two-stage chain compressed by 0.11 to
-0.14 dB, so the search balances the tone and leaves S21 that much under the target. That
-line is over its allotment at every corner, the offset line by up to 0.12 dB, and the sum at
-fast_hot is 0.22 dB over the window. The trimmed S21 still lies inside it at every corner
-(s21_trimmed 12.90 to 14.12 dB over 15 samples), because the terms do not all take their
-worst sign together. Setting the tap so that the balance sits half a step above 14 dB (review
-P2) would centre it. The offset bench drives the detectors through the chip's own tap and
-reference port, so its line holds the tap and port ratio spread too (the balance spread
-alone is 0.042 dB sigma).
+The figures are from the clean-clone run of ``.ci/run`` at commit 000eaa2, and those of the
+load at ``rf_out`` from the run at commit c84cf1e. The third stage makes the tone gain at
+-20 dBm 0.24 to 0.62 dB larger than the small-signal S21, where the two-stage chain compressed
+by 0.11 to 0.14 dB, so the search balances the tone and leaves S21 that much under the
+target. That line is over its allotment at every corner, the offset line by up to 0.12 dB,
+and the sum at fast_hot is 0.31 dB over the window. The trimmed S21 still lies inside it at
+every corner (s21_trimmed 12.90 to 14.12 dB over 15 samples), because the terms do not all
+take their worst sign together. Setting the tap so that the balance sits half a step above
+14 dB (review P2) would centre it. The offset bench drives the detectors through the chip's
+own tap and reference port, so its line holds the tap and port ratio spread too (the balance
+spread alone is 0.042 dB sigma).
+
+The tap reads the voltage at ``rf_out``, so the tester's load moves the balance by about
+20 log|1 + gamma|. A load reflection of 0.15 moves it by +1.26 / -1.46 dB at tt (tester
+bench, load_rise_db and load_fall_db). The procedure's bound of 0.01 keeps that line inside
+the 0.11 dB that the other allotments leave in the window. A move of at most 0.092 dB
+shifts the trimmed S21 by at most that and one code step (the largest is 0.294 to 0.363 dB,
+dac_step), which keeps the 15 samples above inside 12.5 to 15.5 dB (down to 12.51 dB at
+fast_hot).
 
 Operating range
 ---------------

@@ -166,9 +166,11 @@ reads the port directly (``top/sense.sp``). The own ``tester`` bench moves the s
 reflection to 0.15 at four phases at each input and adds 20 fF at each RF port. Its largest
 move of the detector balance fell from 1.55 dB to 0.19 / 0.21 / 0.16 dB at tt / slow_cold /
 fast_hot, against the 0.4 dB line of the trim budget (own row tester_sensitivity), after
-the pads at ``rf_in`` and ``rf_out`` were tuned out as well. rppd moves the reference by
--0.38 to +0.34 dB at the resistor corners and temperature ends, a systematic line of the
-re-summed budget in the datasheet.
+the pads at ``rf_in`` and ``rf_out`` were tuned out as well. A load reflection of 0.15 at
+``rf_out`` moves the balance by +1.26 / -1.46 dB (tester bench, tt, extracted, run at
+c84cf1e), so the trim procedure bounds that load at 0.01 (own row tester_load). rppd moves
+the reference by -0.38 to +0.34 dB at the resistor corners and temperature ends, a
+systematic line of the re-summed budget in the datasheet.
 
 D2, slow and hot
 ~~~~~~~~~~~~~~~~

@@ -109,6 +109,7 @@ configuration "schematic", but each run's `cells.spice` holds the extracted stag
 | settle_cold_fast (own) | temp -20 | at most 0.1 dB |  |  | 0.010 | trim, extracted | met |
 | settle (own) |  | at most 0.1 dB | 0.0034 | 0.0064 | 0.0087 | trim, extracted | met |
 | tester_sensitivity (own) |  | at most 0.4 dB | 0.239 | 0.253 | 0.336 | tester, extracted | met |
+| tester_load (own), from the run at c84cf1e |  | at most 0.1 dB | 0.090 | 0.088 | 0.092 | tester, extracted | met |
 | balance_gain (own) |  | 13.66 to 14.34 dB | 14.03 | 14.30 | 13.72 | model, model and extracted | met |
 | balance_spread (own) | 30 samples, sigma | at most 0.083 dB | 0.042 | 0.042 | 0.042 | balance, schematic | met |
 
@@ -131,10 +132,10 @@ via, a DAC bit weight, the tap's bottom capacitor and a late bit clear in the lo
 caught by their rows. The table of each stage's gain against its current, the model-level
 trim yield, the operating range and the curves are in the datasheet.
 
-`.ci/run` in a clean clone, with an empty HOME, ended with SIGNOFF OPEN for silgam and
-bias_dac (every failure on the pending list) and SIGNOFF PASS for the two drawn stages, in
-12.8 minutes on 8 cores, and its user time, which holds every `signoff run`, was
-89.7 CPU-minutes (plus 1.3 of system time) against a budget of 120.
+`.ci/run` in a clean clone at commit c84cf1e, with an empty HOME, ended with SIGNOFF OPEN
+for silgam and bias_dac (every failure on the pending list) and SIGNOFF PASS for the two
+drawn stages, in 13.8 minutes on 8 cores, and its user time, which holds every
+`signoff run`, was 101.2 CPU-minutes (plus 1.4 of system time) against a budget of 120.
 
 ## Sign-off
 
