@@ -113,7 +113,7 @@ end
 * 0.01, the procedure's bound; the tap reads the voltage at rf_out, so the balance moves by
 * about 20 log|1 + gamma|, and a rise of the ratio ends the search at a lower gain
 let load_gamma = vector(2)
-let load_gamma[0] = 0.15
+let load_gamma[0] = gamma
 let load_gamma[1] = 0.01
 let rise = vector(2)*0
 let fall = vector(2)*0
